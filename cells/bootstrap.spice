@@ -1,0 +1,48 @@
+* ==========================================================================
+* bootstrap.spice: gate booster for NMOS signal switches
+* ==========================================================================
+
+.subckt bootstrap src gate ph ph_b vdd vss params: wload=4
+* wload is the total width in um of the switches on gate
+.param wpass = {max(0.5, 0.25*wload)}
+.param lcb   = {max(2, 1.25*wload)}
+
+* boost capacitor
+* Bottom plate on bot, the driven node, so its parasitic does not divide the
+* boost. About four times the load on gate, which leaves the gate near
+* 0.8 VDD above src.
+xcb   top bot sky130_fd_pr__cap_mim_m3_1 w=10 l={lcb}
+
+* recharge while ph is low
+* Gate tied to the boosted gate, so it turns off as the gate rises and never
+* sees more than V(src) across its oxide.
+xmch  vdd  gate top  top  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbot bot  ph_b vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost path while ph is high
+xmpass gate ngate top top  sky130_fd_pr__pfet_01v8 w={wpass} l=0.15 ad={0.29*wpass} as={0.29*wpass} pd={2*wpass+0.58} ps={2*wpass+0.58}
+xmsrc  bot  gate  src vss  sky130_fd_pr__nfet_01v8 w={wpass} l=0.15 ad={0.29*wpass} as={0.29*wpass} pd={2*wpass+0.58} ps={2*wpass+0.58}
+
+* pass-device gate
+* ngate follows bot while ph is high, so the pass PMOS sees only the boost
+* voltage. The ph-gated device starts the edge, the gate-driven one keeps
+* ngate on bot when bot rises above VDD less a threshold.
+xmnup  ngate ph    vdd vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnon  ngate ph    bot vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xmnhold ngate gate bot vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* gate discharge
+* The VDD-gated device keeps the ph_b-gated one under VDD across its oxide.
+xmcas  gate vdd  mid vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff  mid  ph_b vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --------------------------------------------------------- wire loads
+* MIM bottom plate to substrate, about 0.06 fF/um2 of plate plus fringe.
+* top carries the n-well of both PMOS as well as its wire.
+cwbot   bot   0 {0.8e-15*wload}
+cwtop   top   0 4f
+cwgate  gate  0 4f
+cwngate ngate 0 1f
+cwmid   mid   0 0.5f
+
+.ends bootstrap

@@ -1,0 +1,64 @@
+* ==========================================================================
+* cmfb_sc.spice: switched-capacitor common-mode feedback
+* ==========================================================================
+
+.subckt cmfb_sc outp outn cmfb vcm vbias_cmfb phi1l phi1l_b phi2l phi2l_b vdd vss
+
+* ------------------------------------------------------- sense capacitors
+* Top plates on cmfb, the high-impedance side. 106 fF a side keeps cmfb at
+* about half of the output common-mode step against the load gates.
+xcsp  cmfb outp sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13
+xcsn  cmfb outn sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13
+
+* ----------------------------------------------------- refresh capacitors
+* Set a is across the sense capacitors in PHI1 and charged to vcm and
+* vbias_cmfb in PHI2, set b the other way round, because the OTA is never
+* idle.
+xcap  rac  rap  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcan  rac  ran  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcbp  rbc  rbp  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcbn  rbc  rbn  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* ------------------------------------------------------------- switches
+* set a
+xmaopn  rap  phi1l   outp       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmaopp  rap  phi1l_b outp       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmaonn  ran  phi1l   outn       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmaonp  ran  phi1l_b outn       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmacn   rac  phi1l   cmfb       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmacp   rac  phi1l_b cmfb       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmarpn  rap  phi2l   vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmarpp  rap  phi2l_b vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmarnn  ran  phi2l   vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmarnp  ran  phi2l_b vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmarcn  rac  phi2l   vbias_cmfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmarcp  rac  phi2l_b vbias_cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* set b
+xmbopn  rbp  phi2l   outp       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbopp  rbp  phi2l_b outp       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbonn  rbn  phi2l   outn       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbonp  rbn  phi2l_b outn       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbcn   rbc  phi2l   cmfb       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbcp   rbc  phi2l_b cmfb       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbrpn  rbp  phi1l   vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbrpp  rbp  phi1l_b vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbrnn  rbn  phi1l   vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbrnp  rbn  phi1l_b vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbrcn  rbc  phi1l   vbias_cmfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbrcp  rbc  phi1l_b vbias_cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* --------------------------------------------------------- wire loads
+* MIM bottom plates to substrate, about 1.6 fF a 5 um unit and 2.8 fF a
+* sense capacitor, plus short straps.
+cwsp  outp 0 3.8f
+cwsn  outn 0 3.8f
+cwrap rap  0 2.6f
+cwran ran  0 2.6f
+cwrbp rbp  0 2.6f
+cwrbn rbn  0 2.6f
+cwrac rac  0 1.5f
+cwrbc rbc  0 1.5f
+cwcm  cmfb 0 2f
+
+.ends cmfb_sc

@@ -1,0 +1,93 @@
+* ==========================================================================
+* ota_shared.spice: folded or telescopic cascode OTA, steered by phase
+* ==========================================================================
+
+.subckt ota_shared inp1 inn1 inp2 inn2 outp outn cmfb steer steer_b
++ vbp vbpc vbn vbnc vbnt vdd vss params: scale=1
+
+* ------------------------------------------------------ PMOS input pair
+* Pair and cascodes sit in wells tied to their own sources. 40/0.35 holds
+* the pair offset near 2.4 mV sigma and its gate load near 90 fF.
+xmtail  tailp vbp     vdd   vdd   sky130_fd_pr__pfet_01v8 w={96*scale}  l=1    ad={27.84*scale} as={27.84*scale} pd={192*scale+0.58} ps={192*scale+0.58}
+xm1a    da1   inp1    tailp tailp sky130_fd_pr__pfet_01v8 w={40*scale}  l=0.35 ad={11.6*scale}  as={11.6*scale}  pd={80*scale+0.58}  ps={80*scale+0.58}
+xm1b    db1   inn1    tailp tailp sky130_fd_pr__pfet_01v8 w={40*scale}  l=0.35 ad={11.6*scale}  as={11.6*scale}  pd={80*scale+0.58}  ps={80*scale+0.58}
+
+* PMOS cascodes, gates at VSS
+xmpca   xn    vss     da1   da1   sky130_fd_pr__pfet_01v8 w={40*scale}  l=0.25 ad={11.6*scale}  as={11.6*scale}  pd={80*scale+0.58}  ps={80*scale+0.58}
+xmpcb   xp    vss     db1   db1   sky130_fd_pr__pfet_01v8 w={40*scale}  l=0.25 ad={11.6*scale}  as={11.6*scale}  pd={80*scale+0.58}  ps={80*scale+0.58}
+
+* pair sinks, on in both phases
+* Long and at low overdrive, so their mismatch adds under 1 mV at the input.
+xmska   xn    vbn     vss   vss   sky130_fd_pr__nfet_01v8 w={29*scale}  l=2    ad={8.41*scale}  as={8.41*scale}  pd={58*scale+0.58}  ps={58*scale+0.58}
+xmskb   xp    vbn     vss   vss   sky130_fd_pr__nfet_01v8 w={29*scale}  l=2    ad={8.41*scale}  as={8.41*scale}  pd={58*scale+0.58}  ps={58*scale+0.58}
+
+* ------------------------------------------------------ steered current
+* Two halves of I_L each go to the fold nodes while steer is high and to
+* the telescopic tail while steer_b is high. Each output sinks I_L in both
+* configurations, so the CMFB level does not step at a phase change.
+xmstp   stp   vbn     vss   vss   sky130_fd_pr__nfet_01v8 w={29*scale}  l=2    ad={8.41*scale}  as={8.41*scale}  pd={58*scale+0.58}  ps={58*scale+0.58}
+xmstn   stn   vbn     vss   vss   sky130_fd_pr__nfet_01v8 w={29*scale}  l=2    ad={8.41*scale}  as={8.41*scale}  pd={58*scale+0.58}  ps={58*scale+0.58}
+xmsfp   xp    steer   stp   vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
+xmsfn   xn    steer   stn   vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
+xmstp2  tailn steer_b stp   vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
+xmstn2  tailn steer_b stn   vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
+
+* idle fold nodes
+* While telescopic, the fold nodes rest on the tail node. Otherwise the
+* mismatch between pair and sink would drive them to a rail, and the pair
+* would need most of the gap to recover.
+xmxp    tailn steer_b xp    vss   sky130_fd_pr__nfet_01v8 w={1*scale}   l=0.15 ad={0.29*scale}  as={0.29*scale}  pd={2*scale+0.58}   ps={2*scale+0.58}
+xmxn    tailn steer_b xn    vss   sky130_fd_pr__nfet_01v8 w={1*scale}   l=0.15 ad={0.29*scale}  as={0.29*scale}  pd={2*scale+0.58}   ps={2*scale+0.58}
+
+* ------------------------------------------------------ folded cascodes
+* The switch sits under the cascode, where it has full gate drive, and the
+* cascode keeps its junction off the output.
+xmofp   cfp   steer   xp    vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
+xmofn   cfn   steer   xn    vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
+xmncp   outp  vbnc    cfp   vss   sky130_fd_pr__nfet_01v8 w={26*scale} l=0.8 ad={7.54*scale} as={7.54*scale} pd={52*scale+0.58} ps={52*scale+0.58}
+xmncn   outn  vbnc    cfn   vss   sky130_fd_pr__nfet_01v8 w={26*scale} l=0.8 ad={7.54*scale} as={7.54*scale} pd={52*scale+0.58} ps={52*scale+0.58}
+
+* ---------------------------------------------------- NMOS input pair
+* Gate load held near 60 fF, under a third of Cs + Cf of stage 2.
+xm2a    d2a   inp2    tailn vss   sky130_fd_pr__nfet_01v8 w={20*scale} l=0.5 ad={5.8*scale} as={5.8*scale} pd={40*scale+0.58} ps={40*scale+0.58}
+xm2b    d2b   inn2    tailn vss   sky130_fd_pr__nfet_01v8 w={20*scale} l=0.5 ad={5.8*scale} as={5.8*scale} pd={40*scale+0.58} ps={40*scale+0.58}
+
+* telescopic cascodes
+xmotn   ctn   steer_b d2a   vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
+xmotp   ctp   steer_b d2b   vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
+xmntn   outn  vbnt    ctn   vss   sky130_fd_pr__nfet_01v8 w={26*scale} l=0.8 ad={7.54*scale} as={7.54*scale} pd={52*scale+0.58} ps={52*scale+0.58}
+xmntp   outp  vbnt    ctp   vss   sky130_fd_pr__nfet_01v8 w={26*scale} l=0.8 ad={7.54*scale} as={7.54*scale} pd={52*scale+0.58} ps={52*scale+0.58}
+
+* ------------------------------------------------------- cascoded loads
+* Half of each load follows cmfb. Wide and long, so the output reaches
+* 1.25 V at ss with 0.15 V across each device and the loads add about 1 mV
+* of input offset.
+xmlfp   lp    vbp     vdd   vdd   sky130_fd_pr__pfet_01v8 w={24*scale}  l=1    ad={6.96*scale}  as={6.96*scale}  pd={48*scale+0.58}  ps={48*scale+0.58}
+xmlcp   lp    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w={24*scale}  l=1    ad={6.96*scale}  as={6.96*scale}  pd={48*scale+0.58}  ps={48*scale+0.58}
+xmlkp   outp  vbpc    lp    vdd   sky130_fd_pr__pfet_01v8 w={60*scale} l=1 ad={17.4*scale} as={17.4*scale} pd={120*scale+0.58} ps={120*scale+0.58}
+xmlfn   ln    vbp     vdd   vdd   sky130_fd_pr__pfet_01v8 w={24*scale}  l=1    ad={6.96*scale}  as={6.96*scale}  pd={48*scale+0.58}  ps={48*scale+0.58}
+xmlcn   ln    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w={24*scale}  l=1    ad={6.96*scale}  as={6.96*scale}  pd={48*scale+0.58}  ps={48*scale+0.58}
+xmlkn   outn  vbpc    ln    vdd   sky130_fd_pr__pfet_01v8 w={60*scale} l=1 ad={17.4*scale} as={17.4*scale} pd={120*scale+0.58} ps={120*scale+0.58}
+
+* --------------------------------------------------------- wire loads
+cwtailp tailp 0 3f
+cwda1   da1   0 1f
+cwdb1   db1   0 1f
+cwxp    xp    0 2f
+cwxn    xn    0 2f
+cwstp   stp   0 1f
+cwstn   stn   0 1f
+cwtailn tailn 0 1.5f
+cwcfp   cfp   0 0.5f
+cwcfn   cfn   0 0.5f
+cwd2a   d2a   0 1f
+cwd2b   d2b   0 1f
+cwctp   ctp   0 0.5f
+cwctn   ctn   0 0.5f
+cwlp    lp    0 1f
+cwln    ln    0 1f
+cwoutp  outp  0 3f
+cwoutn  outn  0 3f
+cwcmfb  cmfb  0 2f
+
+.ends ota_shared
