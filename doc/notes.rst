@@ -1,0 +1,123 @@
+============
+Design notes
+============
+
+One entry for each design failure met on the way: what failed, where, the
+cause and the fix.
+
+Comparator
+==========
+
+Enable switches on the wrong side of the latch
+   At tt the first comparator had its enable switches between the outputs
+   and the latch drains. The outputs dumped their charge into the drains
+   before the inputs acted, the triode tails stayed near 10 mV, and the latch
+   NMOS offset reached the input 25 to 90 times over (sigma about 100 mV).
+   The enable switches now sit between the latch sources and the tails.
+
+NAND latch loading the comparator outputs
+   A NAND latch wired straight to the outputs loaded them by its last
+   decision and moved the zero threshold by +98 mV at tt. Low-threshold
+   inverters now buffer both outputs into a NOR latch.
+
+Reference device ratio
+   A single narrow reference finger (1 um against 4 um of input) gave a ratio
+   12% low, -15 mV at +Vref/4. Every input and reference device now uses 1 um
+   fingers. The VREFN device has only 0.1 V of overdrive at ss_cold, so the
+   ratio error still ran from -11% (ss_cold) to -2% (ff_hot). The reference
+   fingers are 7% wider, which holds the systematic error to 7.9 mV or less
+   over the five corners tried.
+
+Enable switch saturating
+   With a 2 um enable switch its threshold mismatch reached the input almost
+   one to one (sigma 12 to 25 mV over 10 samples at tt), because it saturated
+   while the drain charge reached the tails. Enable switches of 6 um and
+   latch NMOS of 3/0.5 um bring sigma to 5.5 to 7.3 mV at tt.
+
+Control-language traps in the comparator bench
+   In ngspice ``>`` inside ``let`` or ``if`` is a redirection, which wrote
+   files and gave wrong flags. Every bench uses ``gt`` and ``lt``. Scratch
+   decks without ``set ngbehavior=hsa`` gave other results for the same sample
+   (+39.6 mV against +13.0 mV), so scratch runs use the sign-off settings.
+
+Shared OTA and bias
+===================
+
+Fold nodes at the rail in the telescopic phase
+   In the first cut the idle PMOS pair current exceeded its sinks while the
+   OTA was telescopic, so the fold nodes and pair drains ran to VDD at every
+   corner and would have needed most of the gap to recover. Switches on
+   steer_b now rest the fold nodes on the telescopic tail, and both
+   configurations sink the same output current.
+
+Bias generator dead state
+   vbn came from a cascoded diode that needed vbnc, which needed vbp, which
+   needed vbn, and the operating point found ibias at 21 V. The generator now
+   uses plain mirrors from ibias with no circular cascode dependency, so it
+   needs no start-up circuit.
+
+Output common mode 34 mV low at tt
+   The PMOS loads sat in the knee at 0.16 V and gave 6% less current, while
+   the sinks ran 3% high. vbpc was lowered, the sinks and steered sources
+   narrowed from 30 to 29 um, and the vbias_cmfb replica narrowed against the
+   CMFB switch charge.
+
+Low DC gain
+   The first cut gave 59.5 dB folded and 52 dB telescopic at tt, because 0.3 um
+   cascodes and 0.5 um load cascodes had too little output resistance. NMOS
+   cascodes of 26/0.8, load cascodes of 60/1 and an NMOS pair of 20/0.5 (about
+   60 fF of gate, under a third of Cs + Cf of stage 2) give 67.4 dB and
+   64.9 dB at tt.
+
+Tie inductors in the AC bench
+   1 GH ties during the settling transient stopped it with "timestep too
+   small", and opening the tie switch at 1e13 ohm stopped the ss_cold run on
+   stored inductor current. The ties are 1 mH during the transient and 1 GH
+   for the operating point and AC, with a 1e9 ohm off-resistance. The
+   operating point also needed .nodeset on the outputs and summing nodes, or
+   it settled with the outputs at 0.39 V.
+
+Summing-node level of the even stages
+   vcmi_n comes out at 0.97 to 0.99 V at every corner, above the planned 0.70
+   to 0.90 V, because the NMOS pair's Vgs is higher than the plan assumed and
+   its tail sits at 0.18 to 0.26 V. The telescopic stack keeps its headroom,
+   and the even-stage top-plate switches are bootstrapped, so the level stands.
+
+Output common mode at ff_hot (open)
+   At ff_hot the operating point of ota_ac puts the outputs 27 mV (folded) and
+   44 mV (telescopic) above VCM, so the bench fails its 20 mV check and prints
+   no figure there. Charge from the CMFB switches on the 53 fF refresh
+   capacitors and ratio errors of the replicas add up, and trimming
+   vbias_cmfb alone cannot centre every corner. Larger refresh capacitors or
+   unit-width replicas in the bias generator are the next step. The
+   telescopic gain at ff_hot is 61.8 dB with the check bypassed in a scratch
+   copy, 2.2 dB short, and needs longer load devices or cascodes.
+
+Switches, bootstrap and clocks
+==============================
+
+Bootstrap below the minimum width
+   A bootstrap with wload = 1 would not simulate ("could not find a valid
+   modelname"), because its pass devices came out at 0.25 um. The pass width
+   is clamped to 0.5 um and the boost capacitor length to 2 um.
+
+Both steering lines low at each flip
+   steer and steer_b were both low for 0.21 ns at each flip at tt, because
+   the two outputs of the NOR latch switch one gate apart. Both lines now come
+   from one latch node through two and three inverters, with 30 to 80 ps of
+   skew.
+
+Reference gate towards VREFN
+   The gate towards VREFN reached 5.1 kohm at ss_cold, because its PMOS has
+   no overdrive at 0.75 V. Its NMOS is 3 um per unit of scale, which gives
+   3.06 kohm.
+
+Early-to-late delay
+   Minimum inverters gave only 0.21 ns from the early to the late phases at
+   tt. Two inverters of L = 0.3 um give 0.33 to 0.46 ns over the corners.
+
+Bootstrap charge taken from the OTA output
+   Each OTA-output bootstrap takes 39 to 53 fC from the OTA output in the
+   first nanosecond of its phase (the gate charge passes through the boost
+   capacitor). A recharge device three times wider cut it by 5% only, so it
+   stays and the OTA sees it as about 16 fF of extra load early in the hold.
