@@ -9,35 +9,48 @@
 * branch at power-up and no start-up circuit is needed.
 xmin     ibias  ibias   vss    vss    sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmr0     vbp    ibias   vss    vss    sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmr1     vbias_cmfb ibias   vss    vss    sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmr2     vbpc   ibias   vss    vss    sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ---------------------------------------------------------------- vbn
-* Cascoded diode, so the OTA sinks see their own drain level here.
-xmbn     nbn    vbn     vss    vss    sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmbnc    vbn    vbnc    nbn    vss    sky130_fd_pr__nfet_01v8 w=5.2 l=0.8 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xmskv    vcmi_p vbn     vss    vss    sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Cascoded diode, so the OTA sinks see their own drain level here. xms4
+* reaches it through a copy of one pair device at the pair's current density
+* and gate level, so xms4 sits at the tail's drain voltage and the sinks take
+* half of the tail current at every corner.
+xms4     ps4    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1    m=2 mult=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmpr     vbn    vcmi_p  ps4    ps4    sky130_fd_pr__pfet_01v8 w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xmbnc    vbn    vbnc    nbn    vss    sky130_fd_pr__nfet_01v8 w=5.2 l=0.8  ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmbn     nbn    vbn     vss    vss    sky130_fd_pr__nfet_01v8 w=6   l=2    ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * ------------------------------------------------------- PMOS branches
-* xmp1 is narrower than xmp0 to move vbias_cmfb about 20 mV below the load
-* replica, which offsets the charge that the CMFB switches leave on cmfb.
-xmp0     p0     vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xmp0c    vbp    vbpc    p0     vdd    sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmp1     p1     vbias_cmfb vdd    vdd    sky130_fd_pr__pfet_01v8 w=7.7 l=1 ad=2.233 as=2.233 pd=15.98 ps=15.98
-xmp1c    vbias_cmfb vbpc    p1     vdd    sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmpa     vbpc   vbpc    pb     vdd    sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmpb     pb     vbpc    vdd    vdd    sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xms0     ps0    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+* Mirror devices here and in the OTA are built from the same 4.8/1 PMOS and
+* 6/2 NMOS units, because narrow and wide single devices differ by up to 15%
+* in current at the same bias.
+xmp0     p0     vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=2 mult=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmp0c    vbp    vbpc    p0     vdd    sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* xmpb holds the load drains 0.07 V to 0.1 V above their saturation voltage
+* for the gain and still lets the outputs reach 1.25 V at every corner.
+xmpa     vbpc   vbpc    pb     vdd    sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpb     pb     vbpc    vdd    vdd    sky130_fd_pr__pfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xms0     ps0    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=2 mult=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xms0c    vbnc   vbpc    ps0    vdd    sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xms1     ps1    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xms1     ps1    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=2 mult=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xms1c    va     vbpc    ps1    vdd    sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xms2     ps2    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xms2     ps2    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=2 mult=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xms2c    vcmi_n vbpc    ps2    vdd    sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xms3     ps3    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xms3     ps3    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=2 mult=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xms3c    vbnt   vbpc    ps3    vdd    sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xms4     ps4    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xms4c    vbn    vbpc    ps4    vdd    sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
+* ---------------------------------------------------------- vbias_cmfb
+* One fifth of an OTA output branch. The diode-connected half load carries
+* what the sink leaves over from the fixed half, so vbias_cmfb is the level
+* the CMFB half of each load needs at VCM. xmcd is 6% wider than a unit to
+* lift vbias_cmfb by about 6 mV, which centres the output common mode against
+* the residual offset of the switched-capacitor CMFB across corners.
+xmcf     lr     vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1   ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmcd     lr     vbias_cmfb vdd vdd    sky130_fd_pr__pfet_01v8 w=5.1 l=1   ad=1.479 as=1.479 pd=10.78 ps=10.78
+xmck     vbias_cmfb vbpc lr    vdd    sky130_fd_pr__pfet_01v8 w=16  l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58
+xmcc     vbias_cmfb vbnc nc    vss    sky130_fd_pr__nfet_01v8 w=5.2 l=0.8 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmcs     nc     vbn     vss    vss    sky130_fd_pr__nfet_01v8 w=6   l=2   ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * ---------------------------------------------------------------- vbnc
 * The triode device under the diode sets the fold nodes near 0.25 V.
@@ -50,23 +63,34 @@ xmnb     nb     vbnc    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=1.75 ad=0.29
 xmva     va     va      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmvb     vdd    va      vcmi_p vss    sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* The follower only sources, so the top-plate charge that lifts vcmi_p at the
+* start of each sampling phase drains through this sink alone. Two units
+* (20 uA) bring vcmi_p back within the phase at ss, -40 C.
+xmskv    vcmi_p vbn     vss    vss    sky130_fd_pr__nfet_01v8 w=6 l=2 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * -------------------------------------------------------- vcmi_n, vbnt
 * Diode replica of the NMOS pair at its current density on a triode tail
-* replica. The weak vbnt diode sets the pair drains about 0.2 V over the tail.
+* replica. The weak vbnt diode sets the pair drains about 0.25 V over the
+* tail, which keeps the pair out of triode at ff, 125 C.
 xmrp     vcmi_n vcmi_n  tr     vss    sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrt     tr     vcmi_n  vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmntr    vbnt   vbnt    tr     vss    sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmntr    vbnt   vbnt    tr     vss    sky130_fd_pr__nfet_01v8 w=0.5 l=0.8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---------------------------------------------------------- decoupling
 * About 4 pF on each summing-node level against the charge of the top-plate
-* switches of three stages.
+* switches of three stages. The cascode and sink lines carry about 2 pF each,
+* because the steering flips the cascodes on and off at every phase and the
+* 10 uA diodes alone took most of a phase to recover from that charge.
 xdcp1    vdd    vcmi_p  vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdcp2    vdd    vcmi_p  vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdcn1    vss    vcmi_n  vss    vss    sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdcn2    vss    vcmi_n  vss    vss    sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdcm     vdd    vbias_cmfb vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdbp     vdd    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdbn     vss    vbn     vss    vss    sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbn     vss    vbn     vss    vss    sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdbnc    vss    vbnc    vss    vss    sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdbnt    vss    vbnt    vss    vss    sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdbpc    vdd    vbpc    vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * --------------------------------------------------------- wire loads
 * bias lines run to all three OTAs
@@ -81,5 +105,7 @@ cwcmfb  vbias_cmfb 0 20f
 cwib    ibias      0 5f
 cwint1  va         0 1f
 cwint2  tr         0 1f
+cwint3  lr         0 1f
+cwint4  nc         0 1f
 
 .ends bias_gen

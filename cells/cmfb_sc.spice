@@ -11,9 +11,11 @@ xcsp  cmfb outp sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13
 xcsn  cmfb outn sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13
 
 * ----------------------------------------------------- refresh capacitors
-* Set a is across the sense capacitors in PHI1 and charged to vcm and
-* vbias_cmfb in PHI2, set b the other way round, because the OTA is never
-* idle.
+* Set a is across the sense capacitors in PHI1, set b in PHI2, because the
+* OTA is never idle. Each set is charged to vcm and vbias_cmfb whenever its
+* own phase is low, gaps included. Its plates then never float, so the
+* operating point and power-up start from the refreshed charge. The
+* thresholds make the change-over break before make at every level here.
 xcap  rac  rap  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcan  rac  ran  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcbp  rbc  rbp  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -27,12 +29,12 @@ xmaonn  ran  phi1l   outn       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 xmaonp  ran  phi1l_b outn       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmacn   rac  phi1l   cmfb       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmacp   rac  phi1l_b cmfb       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmarpn  rap  phi2l   vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmarpp  rap  phi2l_b vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmarnn  ran  phi2l   vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmarnp  ran  phi2l_b vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmarcn  rac  phi2l   vbias_cmfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmarcp  rac  phi2l_b vbias_cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmarpn  rap  phi1l_b vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmarpp  rap  phi1l   vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmarnn  ran  phi1l_b vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmarnp  ran  phi1l   vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmarcn  rac  phi1l_b vbias_cmfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmarcp  rac  phi1l   vbias_cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * set b
 xmbopn  rbp  phi2l   outp       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,12 +43,12 @@ xmbonn  rbn  phi2l   outn       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 xmbonp  rbn  phi2l_b outn       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbcn   rbc  phi2l   cmfb       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbcp   rbc  phi2l_b cmfb       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbrpn  rbp  phi1l   vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbrpp  rbp  phi1l_b vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbrnn  rbn  phi1l   vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbrnp  rbn  phi1l_b vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbrcn  rbc  phi1l   vbias_cmfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbrcp  rbc  phi1l_b vbias_cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbrpn  rbp  phi2l_b vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbrpp  rbp  phi2l   vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbrnn  rbn  phi2l_b vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbrnp  rbn  phi2l   vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbrcn  rbc  phi2l_b vbias_cmfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbrcp  rbc  phi2l   vbias_cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * --------------------------------------------------------- wire loads
 * MIM bottom plates to substrate, about 1.6 fF a 5 um unit and 2.8 fF a

@@ -8,7 +8,7 @@
 * ------------------------------------------------------ PMOS input pair
 * Pair and cascodes sit in wells tied to their own sources. 40/0.35 holds
 * the pair offset near 2.4 mV sigma and its gate load near 90 fF.
-xmtail  tailp vbp     vdd   vdd   sky130_fd_pr__pfet_01v8 w={96*scale}  l=1    ad={27.84*scale} as={27.84*scale} pd={192*scale+0.58} ps={192*scale+0.58}
+xmtail  tailp vbp     vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={20*scale} mult={20*scale} ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm1a    da1   inp1    tailp tailp sky130_fd_pr__pfet_01v8 w={40*scale}  l=0.35 ad={11.6*scale}  as={11.6*scale}  pd={80*scale+0.58}  ps={80*scale+0.58}
 xm1b    db1   inn1    tailp tailp sky130_fd_pr__pfet_01v8 w={40*scale}  l=0.35 ad={11.6*scale}  as={11.6*scale}  pd={80*scale+0.58}  ps={80*scale+0.58}
 
@@ -18,15 +18,17 @@ xmpcb   xp    vss     db1   db1   sky130_fd_pr__pfet_01v8 w={40*scale}  l=0.25 a
 
 * pair sinks, on in both phases
 * Long and at low overdrive, so their mismatch adds under 1 mV at the input.
-xmska   xn    vbn     vss   vss   sky130_fd_pr__nfet_01v8 w={29*scale}  l=2    ad={8.41*scale}  as={8.41*scale}  pd={58*scale+0.58}  ps={58*scale+0.58}
-xmskb   xp    vbn     vss   vss   sky130_fd_pr__nfet_01v8 w={29*scale}  l=2    ad={8.41*scale}  as={8.41*scale}  pd={58*scale+0.58}  ps={58*scale+0.58}
+* Mirror devices use the units of the bias generator, so each sink takes
+* exactly half of the tail current.
+xmska   xn    vbn     vss   vss   sky130_fd_pr__nfet_01v8 w=6   l=2 m={5*scale}  mult={5*scale}  ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmskb   xp    vbn     vss   vss   sky130_fd_pr__nfet_01v8 w=6   l=2 m={5*scale}  mult={5*scale}  ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * ------------------------------------------------------ steered current
 * Two halves of I_L each go to the fold nodes while steer is high and to
 * the telescopic tail while steer_b is high. Each output sinks I_L in both
 * configurations, so the CMFB level does not step at a phase change.
-xmstp   stp   vbn     vss   vss   sky130_fd_pr__nfet_01v8 w={29*scale}  l=2    ad={8.41*scale}  as={8.41*scale}  pd={58*scale+0.58}  ps={58*scale+0.58}
-xmstn   stn   vbn     vss   vss   sky130_fd_pr__nfet_01v8 w={29*scale}  l=2    ad={8.41*scale}  as={8.41*scale}  pd={58*scale+0.58}  ps={58*scale+0.58}
+xmstp   stp   vbn     vss   vss   sky130_fd_pr__nfet_01v8 w=6   l=2 m={5*scale}  mult={5*scale}  ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmstn   stn   vbn     vss   vss   sky130_fd_pr__nfet_01v8 w=6   l=2 m={5*scale}  mult={5*scale}  ad=1.74  as=1.74  pd=12.58 ps=12.58
 xmsfp   xp    steer   stp   vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
 xmsfn   xn    steer   stn   vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
 xmstp2  tailn steer_b stp   vss   sky130_fd_pr__nfet_01v8 w={4*scale}   l=0.15 ad={1.16*scale}  as={1.16*scale}  pd={8*scale+0.58}   ps={8*scale+0.58}
@@ -59,15 +61,17 @@ xmntn   outn  vbnt    ctn   vss   sky130_fd_pr__nfet_01v8 w={26*scale} l=0.8 ad=
 xmntp   outp  vbnt    ctp   vss   sky130_fd_pr__nfet_01v8 w={26*scale} l=0.8 ad={7.54*scale} as={7.54*scale} pd={52*scale+0.58} ps={52*scale+0.58}
 
 * ------------------------------------------------------- cascoded loads
-* Half of each load follows cmfb. Wide and long, so the output reaches
-* 1.25 V at ss with 0.15 V across each device and the loads add about 1 mV
-* of input offset.
-xmlfp   lp    vbp     vdd   vdd   sky130_fd_pr__pfet_01v8 w={24*scale}  l=1    ad={6.96*scale}  as={6.96*scale}  pd={48*scale+0.58}  ps={48*scale+0.58}
-xmlcp   lp    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w={24*scale}  l=1    ad={6.96*scale}  as={6.96*scale}  pd={48*scale+0.58}  ps={48*scale+0.58}
-xmlkp   outp  vbpc    lp    vdd   sky130_fd_pr__pfet_01v8 w={60*scale} l=1 ad={17.4*scale} as={17.4*scale} pd={120*scale+0.58} ps={120*scale+0.58}
-xmlfn   ln    vbp     vdd   vdd   sky130_fd_pr__pfet_01v8 w={24*scale}  l=1    ad={6.96*scale}  as={6.96*scale}  pd={48*scale+0.58}  ps={48*scale+0.58}
-xmlcn   ln    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w={24*scale}  l=1    ad={6.96*scale}  as={6.96*scale}  pd={48*scale+0.58}  ps={48*scale+0.58}
-xmlkn   outn  vbpc    ln    vdd   sky130_fd_pr__pfet_01v8 w={60*scale} l=1 ad={17.4*scale} as={17.4*scale} pd={120*scale+0.58} ps={120*scale+0.58}
+* Half of each load follows cmfb. Wide and long, so the loads add about
+* 1 mV of input offset. vbpc leaves each load about 0.07 V above its
+* saturation voltage, which the gain at ff, 125 C needs. The wide cascodes
+* keep 1.25 V within reach at ss, 1.71 V, 125 C, where each device needs
+* 0.2 V.
+xmlfp   lp    vbp     vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmlcp   lp    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmlkp   outp  vbpc    lp    vdd   sky130_fd_pr__pfet_01v8 w={80*scale} l=1 ad={23.2*scale} as={23.2*scale} pd={160*scale+0.58} ps={160*scale+0.58}
+xmlfn   ln    vbp     vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmlcn   ln    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmlkn   outn  vbpc    ln    vdd   sky130_fd_pr__pfet_01v8 w={80*scale} l=1 ad={23.2*scale} as={23.2*scale} pd={160*scale+0.58} ps={160*scale+0.58}
 
 * --------------------------------------------------------- wire loads
 cwtailp tailp 0 3f

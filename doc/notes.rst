@@ -83,15 +83,27 @@ Summing-node level of the even stages
    its tail sits at 0.18 to 0.26 V. The telescopic stack keeps its headroom,
    and the even-stage top-plate switches are bootstrapped, so the level stands.
 
-Output common mode at ff_hot (open)
-   At ff_hot the operating point of ota_ac puts the outputs 27 mV (folded) and
-   44 mV (telescopic) above VCM, so the bench fails its 20 mV check and prints
-   no figure there. Charge from the CMFB switches on the 53 fF refresh
-   capacitors and ratio errors of the replicas add up, and trimming
-   vbias_cmfb alone cannot centre every corner. Larger refresh capacitors or
-   unit-width replicas in the bias generator are the next step. The
-   telescopic gain at ff_hot is 61.8 dB with the check bypassed in a scratch
-   copy, 2.2 dB short, and needs longer load devices or cascodes.
+Output common mode at ff_hot
+   At ff_hot the operating point of ota_ac put the outputs 27 mV (folded)
+   and 44 mV (telescopic) above VCM, beyond the 20 mV check, and the
+   telescopic gain was 61.8 dB. The waveforms showed three causes, none of
+   them mainly switch charge. At each steering flip vbnc dropped about
+   0.21 V and vbnt rose about 0.23 V, and the 10 uA diodes needed more than a
+   phase to recover, so the output common mode was still moving at the end
+   of the hold. About 2 pF of MOS decoupling on vbn, vbnc, vbnt and vbpc
+   holds the kicks under 35 mV. Single devices of different widths carried up
+   to 17% different current per um at the same bias, so every mirror of the
+   OTA and the bias generator is now built from shared units (4.8/1 PMOS, 6/2
+   NMOS), the vbn reference sees the tail's own drain voltage through a copy
+   of a pair device, and vbias_cmfb comes from a one-fifth copy of the output
+   branch. Finally the refresh capacitors floated at the operating point,
+   because every CMFB switch was open there; each refresh set is now
+   refreshed whenever its own phase is low. The vcmi_p follower sink is
+   doubled to 20 uA so vcmi_p recovers within a phase at ss_cold. Longer
+   vbnt diode, narrower vbpc device and 80 um load cascodes take the
+   telescopic pair and the loads out of the knee: 68.5 dB telescopic gain at
+   ff_hot. The bias generator now draws 0.110 mA against its 0.10 mA budget
+   line.
 
 Switches, bootstrap and clocks
 ==============================
