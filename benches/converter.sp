@@ -81,7 +81,9 @@ xadc vdd 0 vinp vinn vrefp vrefn vcm ibias phi1 phi2
 vrst rst 0 pwl(0 0 20n 0 20.2n {vdd})
 abrin [rst phi1 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 + [q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tobits
-.model tobits adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=1p fall_delay=1p)
+* One threshold for both levels: a level between in_low and in_high reads
+* as unknown, and 0 -> x -> 1 on the clock is two rising edges in Verilog.
+.model tobits adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)
 acorr [q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [o8 o7 o6 o5 o4 o3 o2 o1 o0] null correction
 .model correction d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/correction_cosim.vvp"]
@@ -113,6 +115,7 @@ while j lt 64
   let vj = 0
   meas tran cj find code at=$&tread
   meas tran vj find v(valid) at=$&tread
+  let cj = floor(cj + 0.5)
   let ideal = 2 + 4 * j
   let err = abs(cj - ideal)
   if vj lt 0.5
@@ -139,6 +142,7 @@ while i lt 12
   let vj = 0
   meas tran cj find code at=$&tread
   meas tran vj find v(valid) at=$&tread
+  let cj = floor(cj + 0.5)
   let ideal = order[i]
   let err = abs(cj - ideal)
   if vj lt 0.5

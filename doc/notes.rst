@@ -133,3 +133,23 @@ Bootstrap charge taken from the OTA output
    first nanosecond of its phase (the gate charge passes through the boost
    capacitor). A recharge device three times wider cut it by 5% only, so it
    stays and the OTA sees it as about 16 fF of extra load early in the hold.
+
+Converter bench
+===============
+
+Codes 4, 8 or 32 too high on the ramp
+   At tt, 12 of the 64 ramp codes came out 4, 8 or 32 above their ideal
+   values, while codes rebuilt from the DEC lines at each rise of PHI1 were
+   all exact. The adc_bridge that feeds the correction logic had in_low and
+   in_high at 45% and 55% of VDD. When a time point fell inside that band the
+   clock read as unknown, and 0 -> x -> 1 counts as two rising edges in
+   Verilog, so the alignment registers moved twice. Both thresholds now sit at
+   half of VDD.
+
+Run time of the converter bench
+   The first whole-converter run did not finish in 30 minutes at tt. A time
+   step bound of 0.1 ns, the XSPICE bridges cutting trtol to 1, and the
+   default sparse solver each cost a factor. The bench now runs with a 1 ns
+   step bound, xtrtol = 7 (the decisions crossing the bridges are static at
+   every clock edge) and KLU, which halved the analysis time of a 1 us slice
+   (278 s to 128 s of analysis).
