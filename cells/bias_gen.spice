@@ -41,13 +41,12 @@ xms3     ps3    vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=2 mult
 xms3c    vbnt   vbpc    ps3    vdd    sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ---------------------------------------------------------- vbias_cmfb
-* One fifth of an OTA output branch. The diode-connected half load carries
-* what the sink leaves over from the fixed half, so vbias_cmfb is the level
-* the CMFB half of each load needs at VCM. xmcd is 6% wider than a unit to
-* lift vbias_cmfb by about 6 mV, which centres the output common mode against
-* the residual offset of the switched-capacitor CMFB across corners.
-xmcf     lr     vbp     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1   ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmcd     lr     vbias_cmfb vdd vdd    sky130_fd_pr__pfet_01v8 w=5.1 l=1   ad=1.479 as=1.479 pd=10.78 ps=10.78
+* One fifth of an OTA output branch, whose whole load follows cmfb, so both
+* load units are diodes here. xmcd is 7 um instead of 4.8 um to lift
+* vbias_cmfb by about 12 mV, which offsets the charge that the CMFB switches
+* leave and centres the output common mode within 7 mV at every corner.
+xmcf     lr     vbias_cmfb vdd vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1   ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmcd     lr     vbias_cmfb vdd vdd    sky130_fd_pr__pfet_01v8 w=7   l=1   ad=2.03  as=2.03  pd=14.58 ps=14.58
 xmck     vbias_cmfb vbpc lr    vdd    sky130_fd_pr__pfet_01v8 w=16  l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58
 xmcc     vbias_cmfb vbnc nc    vss    sky130_fd_pr__nfet_01v8 w=5.2 l=0.8 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xmcs     nc     vbn     vss    vss    sky130_fd_pr__nfet_01v8 w=6   l=2   ad=1.74  as=1.74  pd=12.58 ps=12.58
@@ -65,8 +64,11 @@ xmvb     vdd    va      vcmi_p vss    sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 
 
 * The follower only sources, so the top-plate charge that lifts vcmi_p at the
 * start of each sampling phase drains through this sink alone. Two units
-* (20 uA) bring vcmi_p back within the phase at ss, -40 C.
-xmskv    vcmi_p vbn     vss    vss    sky130_fd_pr__nfet_01v8 w=6 l=2 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* (20 uA) bring vcmi_p back within the phase at ss, -40 C. The sink mirrors
+* ibias rather than vbn, because the decoupling drags vcmi_p up with the
+* supply ramp. That holds xmpr off, and with it vbn, so a sink on vbn never
+* started.
+xmskv    vcmi_p ibias   vss    vss    sky130_fd_pr__nfet_01v8 w=6 l=2 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * -------------------------------------------------------- vcmi_n, vbnt
 * Diode replica of the NMOS pair at its current density on a triode tail

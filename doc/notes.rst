@@ -99,11 +99,36 @@ Output common mode at ff_hot
    branch. Finally the refresh capacitors floated at the operating point,
    because every CMFB switch was open there; each refresh set is now
    refreshed whenever its own phase is low. The vcmi_p follower sink is
-   doubled to 20 uA so vcmi_p recovers within a phase at ss_cold. Longer
+   doubled to 20 uA so vcmi_p recovers within a phase at ss_cold (its gate
+   later moved to ibias, see below). Longer
    vbnt diode, narrower vbpc device and 80 um load cascodes take the
    telescopic pair and the loads out of the knee: 68.5 dB telescopic gain at
    ff_hot. The bias generator now draws 0.110 mA against its 0.10 mA budget
    line.
+
+Bias generator dead after the supply ramp
+   After the decoupling was added the start-up bench read the output common
+   mode 0.8 V above VCM for 26 cycles at tt. The PMOS decoupling pulled
+   vcmi_p up with the supply to 1.57 V, which held the vbn reference off, and
+   the only sink on vcmi_p was itself gated by vbn. That sink is now gated by
+   ibias, with the same 20 uA. Start-up settles in 6 cycles at tt, ss_cold and
+   ff_hot.
+
+Output common-mode drift in the folded hold
+   The residue bench read 20.8 mV of folded drift at tt against 20 mV. The
+   waveform showed a step of about -115 mV when phi1l or phi2l rises, from the
+   charge taken by the bootstrapped MDAC switches, and a recovery with a time
+   constant of about 4.3 ns. The whole PMOS load now follows cmfb, which
+   doubles the CMFB transconductance at the same current. The sense
+   capacitors grew from 106 to 212 fF and the refresh capacitors from 53 to
+   106 fF, so cmfb still follows about 0.45 of an output common-mode step,
+   and the recovery time constant fell to about 2.5 ns. The vbias_cmfb replica
+   then left the common mode 8.5 to 14.9 mV high at the half-period ends, so
+   both of its load units are diodes and its diode grew from 5.1 to 7 um. The
+   drift is now 4.9 mV (tt), 12.9 mV (ss_cold) and 6.8 mV (ff_hot). The rest
+   at ss_cold is a common-mode shift of about 16 mV while large residues
+   slew; larger CMFB capacitors (318 and 159 fF) gave only 12.6 mV and raised
+   the residue error to 0.104%, so they were not kept.
 
 Switches, bootstrap and clocks
 ==============================
