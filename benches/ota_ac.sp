@@ -1,4 +1,7 @@
 lulpipe ota_ac: shared OTA gain and loop phase margins, both configurations
+* ==========================================================================
+* ota_ac.sp: shared OTA gain and loop margins, both configurations
+* ==========================================================================
 
 .include ../cells/ota_shared.spice
 .include ../cells/cmfb_sc.spice

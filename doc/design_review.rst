@@ -111,8 +111,9 @@ configuration signoff/lulpipe.toml at tt, ss_cold and ff_hot.
      - Odd-stage and flash decisions are re-latched inside the IP by a
        two-phase latch (master in PHI1, slave in PHI2), and the correction
        is clocked at the rise of PHI1. The delay of each decision bit is
-       tabulated in the datasheet.
-     - converter bench (scrambled codes), comparator decision_ns
+       tabulated in the README.
+     - converter bench (ramp and scrambled codes at every corner),
+       comparator decision_ns
    * - S3
      - No transistor bench applies a fast input, so sampling distortion at
        1.84 MHz never reaches the model.

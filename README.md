@@ -78,7 +78,60 @@ where F is the number of flash bits set. The centre of code n lies at
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `.ci/run` in a fresh clone
+(signoff run of signoff/lulpipe.toml, commit 3b3bf54, 2026-12-20) at tt
+(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C).
+Every figure is from the schematic with junction areas and estimated wire
+loads. Rows that the specification states for the extracted core still run
+on the schematic, because core12 is not drawn yet. Each figure is named
+BENCH.FIGURE as the bench prints it.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| converter.ramp_error_codes, 64-sample ramp | 0 at tt, 1 elsewhere | 0 | 0 | 0 |
+| converter.order_error_codes, 12 scrambled codes | 0 at tt, 1 elsewhere | 0 | 0 | 0 |
+| converter.power_mw | 3.5 mW at tt | 1.108 | | |
+| startup.settle_cycles | 20 cycles | 6 | 6 | 6 |
+| residue.stage1_error_pct | 0.25% FS | 0.055 | 0.059 | 0.096 |
+| residue.cm_drift_folded_mv | 20 mV | 4.9 | 12.9 | 6.8 |
+| residue.cm_drift_telescopic_mv | 20 mV | 2.3 | 7.2 | 5.5 |
+| ota_ac.gain_folded_db | 64 dB min | 70.1 | 71.4 | 66.9 |
+| ota_ac.gain_telescopic_db | 64 dB min | 71.8 | 73.3 | 68.1 |
+| ota_ac.pm_folded_deg | 60 deg min | 84.7 | 85.4 | 82.9 |
+| ota_ac.pm_telescopic_deg | 60 deg min | 88.6 | 89.5 | 86.6 |
+| ota_ac.cm_pm_folded_deg | 45 deg min | 73.0 | 76.4 | 74.3 |
+| ota_ac.cm_pm_telescopic_deg | 45 deg min | 77.8 | 81.6 | 79.0 |
+
+The comparator thresholds are untrimmed, as mean plus and minus three sigma
+over 30 fixed-seed mismatch samples, in mV of differential input, against a
+limit of 60 mV either way (comparator.error_*_mv, same run).
+
+| Threshold | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| +Vref/4 | -17.3 to 15.5 | -22.2 to 11.2 | -17.8 to 20.1 |
+| -Vref/4 | -18.4 to 18.6 | -13.7 to 23.6 | -26.8 to 22.5 |
+| +Vref/2 | -18.6 to 25.2 | -27.4 to 19.0 | -18.9 to 37.6 |
+| 0 | -17.4 to 19.4 | -16.7 to 19.0 | -24.5 to 28.1 |
+| -Vref/2 | -24.4 to 19.4 | -17.9 to 27.6 | -38.8 to 23.6 |
+
+The slowest decision at 1 mV of overdrive over those samples
+(comparator.decision_ns) is 1.22 ns at tt, 2.79 ns at ss_cold and 0.89 ns
+at ff_hot, against the 5 ns of the budget.
+
+Not built yet, and listed in signoff/pending: the real-number model (so the
+SNDR rows and the model's agreement with the transistors), the logic bench
+and reset test, the OpenROAD flow, the drawn and extracted core with its
+configuration of kind analog, the tracking bench of the stage 1 input, the
+mismatch run of the whole converter, the planted faults and the datasheet.
+
+### Run time
+
+The same CI run took 1281 s of wall time on 8 cores. With up to eight runs
+sharing the machine, each run's wall time was 1195 to 1280 s for the
+converter at each corner, 13 to 21 s for a comparator sample, 99 to 103 s
+for residue, 147 to 159 s for startup and 79 to 104 s for ota_ac. The wall
+times of all 102 runs add up to 102 minutes, an upper bound on their CPU
+time. A comparator sample run alone took about 11 s of CPU.
 
 ## Commands
 
