@@ -34,6 +34,13 @@ Enable switch saturating
    while the drain charge reached the tails. Enable switches of 6 um and
    latch NMOS of 3/0.5 um bring sigma to 5.5 to 7.3 mV at tt.
 
+Mismatch sigma at ff_hot over its budget line
+   At ff_hot the -Vref/2 flash threshold has 10.4 mV of mismatch sigma over
+   30 samples, against the 10 mV budget line. Its mean minus three sigma is
+   -38.8 mV, inside the 42 mV budget and the 60 mV limit, so the sizes stand.
+   Wider enable switches and latch devices lowered sigma in a trial but cost
+   about 70 fJ more a comparison and moved the threshold.
+
 Control-language traps in the comparator bench
    In ngspice ``>`` inside ``let`` or ``if`` is a redirection, which wrote
    files and gave wrong flags. Every bench uses ``gt`` and ``lt``. Scratch
