@@ -19,7 +19,7 @@ xbinn vinn gin1n phi2l phi2l_b vdd vss bootstrap
 
 * stages 1 and 2
 xcore1 sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
-+ out1p out1n steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb
++ out1p out1n cmfb1 cmfb1 steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb
 + vbp vbpc vbn vbnc vbnt vdd vss core12
 xpair1 vinp vinn gin1p gin1n out1p out1n gin3p gin3n
 + sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
@@ -32,6 +32,15 @@ xsw3 out1p out1n vcm vcm sp3 sn3 b1p3 b2p3 bfp3 b1n3 b2n3 bfn3
 + vcmi_p vrefp vrefn gin3p gin3n vss vss phi2e
 + vss vdd vss vdd vss vdd vss vdd vdd vss mdac_switches scale=1
 xcap3 sp3 sn3 b1p3 b2p3 bfp3 b1n3 b2n3 bfn3 mdac_caps
+* stage 3 array wire loads, as core34 carries them
+cwb1p3 b1p3 0 3.6f
+cwb2p3 b2p3 0 3.6f
+cwbfp3 bfp3 0 5.2f
+cwb1n3 b1n3 0 3.6f
+cwb2n3 b2n3 0 3.6f
+cwbfn3 bfn3 0 5.2f
+cwsp3  sp3  0 5f
+cwsn3  sn3  0 5f
 xcmp5 out1p out1n vrefn vrefp latch_odd c5p c5n vdd vss comparator ratio=0.25
 xcmp6 out1p out1n vrefp vrefn latch_odd c6p c6n vdd vss comparator ratio=0.25
 

@@ -25,11 +25,17 @@ xcbp  rbc  rbp  sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13
 xcbn  rbc  rbn  sky130_fd_pr__cap_mim_m3_1 w=7.13 l=7.13
 
 * ------------------------------------------------------------- switches
+* The gates to the outputs pass 0.75 V to 1.25 V, where a 2/0.15 and 4/0.15
+* gate reaches 71 to 170 kohm at ss, -40 C. The two refresh capacitors of a
+* set hang across the outputs, so at that width they were a 10 ns
+* differential load that the residue still showed at the end of the hold.
+* These gates are four times wider.
+
 * set a
-xmaopn  rap  phi1l   outp       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmaopp  rap  phi1l_b outp       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmaonn  ran  phi1l   outn       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmaonp  ran  phi1l_b outn       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmaopn  rap  phi1l   outp       vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmaopp  rap  phi1l_b outp       vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmaonn  ran  phi1l   outn       vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmaonp  ran  phi1l_b outn       vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmacn   rac  phi1l   cmfb       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmacp   rac  phi1l_b cmfb       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmarpn  rap  phi1l_b vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,10 +46,10 @@ xmarcn  rac  phi1l_b vbias_cmfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 xmarcp  rac  phi1l   vbias_cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * set b
-xmbopn  rbp  phi2l   outp       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbopp  rbp  phi2l_b outp       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbonn  rbn  phi2l   outn       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbonp  rbn  phi2l_b outn       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbopn  rbp  phi2l   outp       vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbopp  rbp  phi2l_b outp       vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmbonn  rbn  phi2l   outn       vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbonp  rbn  phi2l_b outn       vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmbcn   rbc  phi2l   cmfb       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbcp   rbc  phi2l_b cmfb       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbrpn  rbp  phi2l_b vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,18 +58,5 @@ xmbrnn  rbn  phi2l_b vcm        vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 xmbrnp  rbn  phi2l   vcm        vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbrcn  rbc  phi2l_b vbias_cmfb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbrcp  rbc  phi2l   vbias_cmfb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* --------------------------------------------------------- wire loads
-* MIM bottom plates to substrate, about 2.8 fF a refresh capacitor and
-* 5.6 fF a sense capacitor, plus short straps.
-cwsp  outp 0 6.6f
-cwsn  outn 0 6.6f
-cwrap rap  0 3.8f
-cwran ran  0 3.8f
-cwrbp rbp  0 3.8f
-cwrbn rbn  0 3.8f
-cwrac rac  0 1.5f
-cwrbc rbc  0 1.5f
-cwcm  cmfb 0 2f
 
 .ends cmfb_sc

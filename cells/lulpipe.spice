@@ -16,7 +16,7 @@ xbinn vinn gin1n phi2l phi2l_b vdd vss bootstrap
 
 * ---------------------------------------------------- stages 1 and 2
 xcore1 sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
-+ out1p out1n steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb vbp vbpc vbn vbnc vbnt vdd vss core12
++ out1p out1n cmfb1 cmfb1 steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb vbp vbpc vbn vbnc vbnt vdd vss core12
 xpair1 vinp vinn gin1p gin1n out1p out1n gin3p gin3n
 + sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + vcmi_p vcmi_n vrefp vrefn
@@ -25,7 +25,7 @@ xpair1 vinp vinn gin1p gin1n out1p out1n gin3p gin3n
 
 * ---------------------------------------------------- stages 3 and 4
 xcore2 sp3 sn3 b1p3 b2p3 bfp3 b1n3 b2n3 bfn3 sp4 sn4 b1p4 b2p4 bfp4 b1n4 b2n4 bfn4
-+ out2p out2n steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb vbp vbpc vbn vbnc vbnt vdd vss core34
++ out2p out2n cmfb2 cmfb2 steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb vbp vbpc vbn vbnc vbnt vdd vss core34
 xpair2 out1p out1n gin3p gin3n out2p out2n gin5p gin5n
 + sp3 sn3 b1p3 b2p3 bfp3 b1n3 b2n3 bfn3 sp4 sn4 b1p4 b2p4 bfp4 b1n4 b2n4 bfn4
 + vcmi_p vcmi_n vrefp vrefn
@@ -34,7 +34,7 @@ xpair2 out1p out1n gin3p gin3n out2p out2n gin5p gin5n
 
 * ---------------------------------------------------- stages 5 and 6
 xcore3 sp5 sn5 b1p5 b2p5 bfp5 b1n5 b2n5 bfn5 sp6 sn6 b1p6 b2p6 bfp6 b1n6 b2n6 bfn6
-+ out3p out3n steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb vbp vbpc vbn vbnc vbnt vdd vss core34
++ out3p out3n cmfb3 cmfb3 steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb vbp vbpc vbn vbnc vbnt vdd vss core34
 xpair3 out2p out2n gin5p gin5n out3p out3n gin7p gin7n
 + sp5 sn5 b1p5 b2p5 bfp5 b1n5 b2n5 bfn5 sp6 sn6 b1p6 b2p6 bfp6 b1n6 b2n6 bfn6
 + vcmi_p vcmi_n vrefp vrefn
@@ -51,19 +51,23 @@ xfll2 f2p f2n vss ft2 dec13 phi1e phi2e fr2 fr2_b fn2 fn2_b vdd vss stage_logic
 xfll3 f3p f3n vss ft3 dec14 phi1e phi2e fr3 fr3_b fn3 fn3_b vdd vss stage_logic
 
 * ------------------------------------------------ reference decoupling
-* 10 pF of thin-oxide NMOS on each reference, about 8.7 fF/um2
-xdrp1 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdrp2 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdrp3 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdrp4 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdrn1 vss vrefn vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdrn2 vss vrefn vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdrn3 vss vrefn vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdrn4 vss vrefn vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdcm1 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdcm2 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdcm3 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xdcm4 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=14.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* About 10 pF of thin-oxide NMOS on each reference, 10.4 pF at 0.75 V and
+* 11.4 pF at 1.25 V. VREFN leaves only 0.1 V of overdrive at ss, -40 C, where
+* a 14.5 um channel has about 0.5 kohm of channel resistance behind its gate
+* (ngspice's quasi-static model does not show it), so the devices are 2 um
+* fingers.
+xdrp1 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdrp2 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdrp3 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdrp4 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdrn1 vss vrefn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdrn2 vss vrefn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdrn3 vss vrefn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdrn4 vss vrefn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdcm1 vss vcm   vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdcm2 vss vcm   vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdcm3 vss vcm   vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdcm4 vss vcm   vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * ---------------------------------------------------------- wire loads
 * long clock, reference and output lines across the pipeline

@@ -18,17 +18,4 @@ xc2n  sn b2n  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcfna sn bfn  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcfnb sn bfn  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* --------------------------------------------------------- wire loads
-* Metal3 bottom plate to substrate, 1.6 fF a unit (area plus fringe of a
-* 5.6 um square), and 2 fF of routing per plate net.
-cwb1p b1p 0 3.6f
-cwb2p b2p 0 3.6f
-cwbfp bfp 0 5.2f
-cwb1n b1n 0 3.6f
-cwb2n b2n 0 3.6f
-cwbfn bfn 0 5.2f
-* summing node: top-plate straps over the array
-cwsp  sp  0 3f
-cwsn  sn  0 3f
-
 .ends mdac_caps

@@ -75,25 +75,4 @@ xmlan   ln    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={5*scale} 
 xmlbn   ln    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
 xmlkn   outn  vbpc    ln    vdd   sky130_fd_pr__pfet_01v8 w={80*scale} l=1 ad={23.2*scale} as={23.2*scale} pd={160*scale+0.58} ps={160*scale+0.58}
 
-* --------------------------------------------------------- wire loads
-cwtailp tailp 0 3f
-cwda1   da1   0 1f
-cwdb1   db1   0 1f
-cwxp    xp    0 2f
-cwxn    xn    0 2f
-cwstp   stp   0 1f
-cwstn   stn   0 1f
-cwtailn tailn 0 1.5f
-cwcfp   cfp   0 0.5f
-cwcfn   cfn   0 0.5f
-cwd2a   d2a   0 1f
-cwd2b   d2b   0 1f
-cwctp   ctp   0 0.5f
-cwctn   ctn   0 0.5f
-cwlp    lp    0 1f
-cwln    ln    0 1f
-cwoutp  outp  0 3f
-cwoutn  outn  0 3f
-cwcmfb  cmfb  0 2f
-
 .ends ota_shared
