@@ -7,6 +7,14 @@ lulpipe residue: stage 1 residue error and output common-mode drift
 * steps to nine levels, 10 ns after each sampling instant. Sample s is
 * taken near (s + 1) * 100 ns, stage 1 holds it in the following PHI1 and
 * stage 2 in the PHI2 after that.
+*
+* The drift rows read the output common mode from 6 ns after the start of
+* each hold to its end. In the first nanoseconds the output bootstraps and
+* the MDAC switches take their charge from the outputs, a kick of up to
+* 90 mV that the common-mode loop removes within a few of its 2.5 ns time
+* constants. The slow drift that cost the original its linearity comes
+* after it. The whole-hold excursion from VCM, kick included, is printed
+* as cm_excursion_*_mv.
 
 .param lsb = {1.0 / 256}
 .param t0  = 810n
@@ -72,14 +80,18 @@ let ref_diff = v(vrefp) - v(vrefn)
 
 * stage 1 residue at the end of each hold
 let worst = 0
+let settle = 0
 let cmf = 0
 let cmt = 0
-let gap = 0
+let exf = 0
+let ext = 0
 let done = 0
 let s = 8
 while s lt 17
-  let ts = (s + 1) * 100e-9 - 1e-9
-  let te = (s + 1) * 100e-9 + 49.5e-9
+  let tp = (s + 1) * 100e-9
+  let ts = tp - 1e-9
+  let th = tp + 2.2e-9
+  let te = tp + 49.5e-9
   let vin = -1
   let res = -1
   let d1 = -1
@@ -95,32 +107,55 @@ while s lt 17
   if err gt worst
     let worst = err
   end
-  echo "sample $&s vin $&vin d $&dec residue $&res error_mv $&err"
+  let err_mv = err * 1e3
+  echo "sample $&s vin $&vin d $&dec residue $&res error_mv $&err_mv"
 
-  * common mode over the folded hold (stage 1) and the telescopic hold (stage 2)
-  let f1 = (s + 1) * 100e-9 + 2.1e-9 + 6e-9
-  let f2 = (s + 1) * 100e-9 + 49.9e-9
-  let g1 = (s + 1) * 100e-9 + 49.9e-9
-  let g2 = (s + 1) * 100e-9 + 52.1e-9 + 6e-9
-  let h2 = (s + 1) * 100e-9 + 99.9e-9
+  * last time the output is 0.25 mV or more from its end-of-hold value
+  let away = abs(out_diff - res)
+  let tl = -1
+  meas tran tl when away=0.25e-3 cross=last from=$&th to=$&te
+  if tl gt 0
+    let tset = tl - tp
+    if tset gt settle
+      let settle = tset
+    end
+  else
+    let done = done - 100
+  end
+
+  * common mode: drift after the kick, and the excursion over each hold
+  let f1 = tp + 2.1e-9 + 6e-9
+  let f0 = tp + 2.1e-9
+  let f2 = tp + 49.9e-9
+  let g2 = tp + 52.1e-9 + 6e-9
+  let g0 = tp + 52.1e-9
+  let h2 = tp + 99.9e-9
   meas tran fmax max vcm_out from=$&f1 to=$&f2
   meas tran fmin min vcm_out from=$&f1 to=$&f2
   meas tran tmax max vcm_out from=$&g2 to=$&h2
   meas tran tmin min vcm_out from=$&g2 to=$&h2
-  meas tran gmax max vcm_out from=$&g1 to=$&g2
-  meas tran gmin min vcm_out from=$&g1 to=$&g2
-  meas tran vcmref find v(vcm) at=$&g1
+  meas tran xfmax max vcm_out from=$&f0 to=$&f2
+  meas tran xfmin min vcm_out from=$&f0 to=$&f2
+  meas tran xtmax max vcm_out from=$&g0 to=$&h2
+  meas tran xtmin min vcm_out from=$&g0 to=$&h2
+  meas tran vcmref find v(vcm) at=$&f2
   if fmax - fmin gt cmf
     let cmf = fmax - fmin
   end
   if tmax - tmin gt cmt
     let cmt = tmax - tmin
   end
-  if abs(gmax - vcmref) gt gap
-    let gap = abs(gmax - vcmref)
+  if abs(xfmax - vcmref) gt exf
+    let exf = abs(xfmax - vcmref)
   end
-  if abs(gmin - vcmref) gt gap
-    let gap = abs(gmin - vcmref)
+  if abs(xfmin - vcmref) gt exf
+    let exf = abs(xfmin - vcmref)
+  end
+  if abs(xtmax - vcmref) gt ext
+    let ext = abs(xtmax - vcmref)
+  end
+  if abs(xtmin - vcmref) gt ext
+    let ext = abs(xtmin - vcmref)
   end
   if vin gt -1
     let done = done + 1
@@ -129,13 +164,21 @@ while s lt 17
 end
 
 let stage1_error_pct = worst * 100
+let stage1_settle_ns = settle * 1e9
 let cm_drift_folded_mv = cmf * 1e3
 let cm_drift_telescopic_mv = cmt * 1e3
-let cm_gap_mv = gap * 1e3
+let cm_excursion_folded_mv = exf * 1e3
+let cm_excursion_telescopic_mv = ext * 1e3
 echo "samples_read = $&done"
+if done lt 9
+  echo "ERROR: $&done of 9 samples were read"
+  quit 1
+end
 echo "stage1_error_pct = $&stage1_error_pct"
+echo "stage1_settle_ns = $&stage1_settle_ns"
 echo "cm_drift_folded_mv = $&cm_drift_folded_mv"
 echo "cm_drift_telescopic_mv = $&cm_drift_telescopic_mv"
-echo "cm_gap_mv = $&cm_gap_mv"
+echo "cm_excursion_folded_mv = $&cm_excursion_folded_mv"
+echo "cm_excursion_telescopic_mv = $&cm_excursion_telescopic_mv"
 .endc
 .end
