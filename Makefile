@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/correction.sv
 COSIM   := build/rtl/correction_cosim.vvp
 
-.PHONY: all rtl sim test unit signoff crossings pending clean
+.PHONY: all rtl layout sim test unit signoff crossings mismatch pending clean
 
 all: rtl
 
@@ -27,6 +27,17 @@ build/rtl/directed.vvp: $(RTL) tests/correction_directed.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
 
+# ------------------------------------------------------------------ layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core12.gds
+
+build/layout/core12.gds: layout/core12.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core12.tcl > build/layout/core12.log 2>&1 \
+	  || { tail -n 30 build/layout/core12.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -n 30 build/layout/core12.log; exit 1; }
+
 # -------------------------------------------------------------- simulation
 # Whole converter at typical; prints the 64 codes with their ideal values.
 sim: rtl
@@ -38,22 +49,52 @@ unit: build/rtl/directed.vvp
 	$(VVP) -n build/rtl/directed.vvp | tee build/rtl/directed.log
 	@grep -q '^[0-9]* passed, 0 failed' build/rtl/directed.log
 
-signoff: rtl
+# Both configurations run side by side; each log is printed when it ends.
+signoff: rtl layout
 	@echo "pending rows (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "======== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 test: unit signoff
 
-# Slow-hot and fast-hot-at-low-supply crossings of the short benches.
-crossings: rtl
+# ---------------------------------------------------------------- sweeps
+# Outside CI. Each writes its log under build/ and its record is kept in
+# doc/sweeps.rst with the run that made it.
+CROSSING_CORNERS := ss_hot,ff_hot_low,ss_rc_low,ff_rc_high
+JOBS ?= $(shell nproc)
+
+# Short benches at the crossings, comparator at 10 samples, then the whole
+# converter once at ff, 1.71 V, 125 C.
+crossings: rtl layout
 	@mkdir -p build/crossings
-	@for bench in ota_ac comparator residue startup; do \
-	  $(SIGNOFF) sim signoff/lulpipe.toml $$bench --corner ss_cold --at temp=125 | tee build/crossings/$$bench.ss_hot.log; \
-	  $(SIGNOFF) sim signoff/lulpipe.toml $$bench --corner ff_hot --at vdd=1.71 | tee build/crossings/$$bench.ff_hot_low.log; \
-	done
+	-$(SIGNOFF) sim sweeps/crossings.toml ota_ac residue tracking startup comparator \
+	  --corner $(CROSSING_CORNERS) --samples 10 -j $(JOBS) --out build/crossings/short \
+	  | tee build/crossings/short.log
+	-$(SIGNOFF) sim sweeps/crossings.toml decap --corner tt,ss_cold,ff_hot,$(CROSSING_CORNERS) \
+	  --out build/crossings/decap | tee build/crossings/decap.log
+	-$(SIGNOFF) sim sweeps/crossings.toml converter --corner ff_hot_low \
+	  --out build/crossings/converter | tee build/crossings/converter.log
+
+# Whole converter at tt over ten fixed seeds, every device's mismatch on.
+mismatch: rtl layout
+	@mkdir -p build/mismatch
+	-$(SIGNOFF) sim sweeps/mismatch.toml converter --corner tt --samples 10 -j $(JOBS) \
+	  --out build/mismatch/run | tee build/mismatch/run.log
+	@for run in build/mismatch/run/spec/converter/tt_sample_*; do \
+	  echo "$$(basename $$run): $$(grep -E '^(offset_codes|ramp_error_codes|ramp_error_after_offset_codes|order_error_codes|overrange_error_codes|recovery_error_codes) = ' $$run/run.log | tr '\n' ' ')"; \
+	done | sort -V | tee build/mismatch/seeds.log
 
 clean:
 	rm -rf build

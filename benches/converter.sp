@@ -3,7 +3,8 @@ lulpipe converter: 64-sample ramp at the centres of codes 2, 6, ..., 254
 * converter.sp: whole converter on transistors with d_cosim correction
 * ==========================================================================
 * Eight settling cycles, the ramp, then twelve code centres in scrambled
-* order that reach every flash output and every code modulo 4. Sample s is
+* order that reach every flash output and every code modulo 4, then +0.6 V
+* and -0.6 V of over-range, each followed by a code centre. Sample s is
 * taken at the fall of PHI2 near (s + 1) * 100 ns and its code is registered
 * at the rise of PHI1 four periods later; the bench reads it at
 * (s + 5) * 100 ns + 50 ns.
@@ -14,7 +15,7 @@ lulpipe converter: 64-sample ramp at the centres of codes 2, 6, ..., 254
 .param slope     = {4 * lsb / 100n}
 .param tramp     = {tfirst + 6310n}
 .param vramp     = {vstart + slope * (tramp - tfirst)}
-.param tend      = {tramp + 1200n}
+.param tend      = {tramp + 1600n}
 
 * scrambled codes 129 3 250 64 191 0 126 255 33 160 97 222
 .param lv0  = {(129 - 127.5) * lsb}
@@ -29,6 +30,11 @@ lulpipe converter: 64-sample ramp at the centres of codes 2, 6, ..., 254
 .param lv9  = {(160 - 127.5) * lsb}
 .param lv10 = {(97  - 127.5) * lsb}
 .param lv11 = {(222 - 127.5) * lsb}
+
+* over-range, then codes 37 and 218
+.param over = 0.6
+.param lr0  = {(37  - 127.5) * lsb}
+.param lr1  = {(218 - 127.5) * lsb}
 
 .include ../cells/core34.spice
 .include ../cells/stage_pair.spice
@@ -54,7 +60,11 @@ vinp inp_src 0 pwl(0 {vcm_level + pos*vstart/2} {tfirst} {vcm_level + pos*vstart
 + {tramp + 800.5n} {vcm_level + pos*lv8/2}  {tramp + 900n}  {vcm_level + pos*lv8/2}
 + {tramp + 900.5n} {vcm_level + pos*lv9/2}  {tramp + 1000n} {vcm_level + pos*lv9/2}
 + {tramp + 1000.5n} {vcm_level + pos*lv10/2} {tramp + 1100n} {vcm_level + pos*lv10/2}
-+ {tramp + 1100.5n} {vcm_level + pos*lv11/2})
++ {tramp + 1100.5n} {vcm_level + pos*lv11/2} {tramp + 1200n} {vcm_level + pos*lv11/2}
++ {tramp + 1200.5n} {vcm_level + pos*over/2}  {tramp + 1300n} {vcm_level + pos*over/2}
++ {tramp + 1300.5n} {vcm_level + pos*lr0/2}   {tramp + 1400n} {vcm_level + pos*lr0/2}
++ {tramp + 1400.5n} {vcm_level - pos*over/2}  {tramp + 1500n} {vcm_level - pos*over/2}
++ {tramp + 1500.5n} {vcm_level + pos*lr1/2})
 vinn inn_src 0 pwl(0 {vcm_level + neg*vstart/2} {tfirst} {vcm_level + neg*vstart/2}
 + {tramp} {vcm_level + neg*vramp/2}
 + {tramp + 0.5n}   {vcm_level + neg*lv0/2}  {tramp + 100n}  {vcm_level + neg*lv0/2}
@@ -68,7 +78,11 @@ vinn inn_src 0 pwl(0 {vcm_level + neg*vstart/2} {tfirst} {vcm_level + neg*vstart
 + {tramp + 800.5n} {vcm_level + neg*lv8/2}  {tramp + 900n}  {vcm_level + neg*lv8/2}
 + {tramp + 900.5n} {vcm_level + neg*lv9/2}  {tramp + 1000n} {vcm_level + neg*lv9/2}
 + {tramp + 1000.5n} {vcm_level + neg*lv10/2} {tramp + 1100n} {vcm_level + neg*lv10/2}
-+ {tramp + 1100.5n} {vcm_level + neg*lv11/2})
++ {tramp + 1100.5n} {vcm_level + neg*lv11/2} {tramp + 1200n} {vcm_level + neg*lv11/2}
++ {tramp + 1200.5n} {vcm_level + neg*over/2}  {tramp + 1300n} {vcm_level + neg*over/2}
++ {tramp + 1300.5n} {vcm_level + neg*lr0/2}   {tramp + 1400n} {vcm_level + neg*lr0/2}
++ {tramp + 1400.5n} {vcm_level - neg*over/2}  {tramp + 1500n} {vcm_level - neg*over/2}
++ {tramp + 1500.5n} {vcm_level + neg*lr1/2})
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
@@ -109,6 +123,7 @@ let nwarm = 8
 let j = 0
 let worst = 0
 let read = 0
+let ramp_codes = vector(64) * 0
 while j lt 64
   let tread = (nwarm + j + 5) * 100e-9 + 50e-9
   let cj = -1000
@@ -128,8 +143,14 @@ while j lt 64
     let read = read + 1
   end
   echo "sample $&j code $&cj ideal $&ideal"
+  let ramp_codes[j] = cj - ideal
   let j = j + 1
 end
+
+* offset, and the ramp error left after removing it
+let offset_codes = mean(ramp_codes)
+let shift = floor(offset_codes + 0.5)
+let ramp_error_after_offset_codes = vecmax(abs(ramp_codes - shift))
 
 * scrambled codes
 
@@ -158,6 +179,52 @@ while i lt 12
   let i = i + 1
 end
 
+* over-range and the code centre after each
+compose clipped values 255 0
+compose after values 37 218
+let i = 0
+let worst_clip = 0
+let worst_after = 0
+while i lt 2
+  let tclip = (nwarm + 76 + 2 * i + 5) * 100e-9 + 50e-9
+  let tafter = tclip + 100e-9
+  let cc = -1000
+  let ca = -1000
+  let vc = 0
+  let va = 0
+  meas tran cc find code at=$&tclip
+  meas tran vc find v(valid) at=$&tclip
+  meas tran ca find code at=$&tafter
+  meas tran va find v(valid) at=$&tafter
+  let cc = floor(cc + 0.5)
+  let ca = floor(ca + 0.5)
+  let errc = abs(cc - clipped[i])
+  let erra = abs(ca - after[i])
+  if vc lt 0.5
+    let errc = 1000
+  end
+  if va lt 0.5
+    let erra = 1000
+  end
+  if errc gt worst_clip
+    let worst_clip = errc
+  end
+  if erra gt worst_after
+    let worst_after = erra
+  end
+  if cc gt -1000
+    let read = read + 1
+  end
+  if ca gt -1000
+    let read = read + 1
+  end
+  let ideal_clip = clipped[i]
+  let ideal_after = after[i]
+  echo "overrange $&i code $&cc ideal $&ideal_clip"
+  echo "after $&i code $&ca ideal $&ideal_after"
+  let i = i + 1
+end
+
 * power from every bench source over the ramp
 let tstart = (nwarm + 1) * 100e-9
 let tstop = (nwarm + 65) * 100e-9
@@ -168,9 +235,15 @@ meas tran pavg avg psrc from=$&tstart to=$&tstop
 let power_mw = pavg * 1e3
 let ramp_error_codes = worst
 let order_error_codes = worst_order
+let overrange_error_codes = worst_clip
+let recovery_error_codes = worst_after
 echo "samples_read = $&read"
 echo "order_error_codes = $&order_error_codes"
 echo "ramp_error_codes = $&ramp_error_codes"
+echo "overrange_error_codes = $&overrange_error_codes"
+echo "offset_codes = $&offset_codes"
+echo "ramp_error_after_offset_codes = $&ramp_error_after_offset_codes"
+echo "recovery_error_codes = $&recovery_error_codes"
 echo "power_mw = $&power_mw"
 .endc
 .end

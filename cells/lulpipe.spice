@@ -52,10 +52,10 @@ xfll3 f3p f3n vss ft3 dec14 phi1e phi2e fr3 fr3_b fn3 fn3_b vdd vss stage_logic
 
 * ------------------------------------------------ reference decoupling
 * About 10 pF of thin-oxide NMOS on each reference, 10.4 pF at 0.75 V and
-* 11.4 pF at 1.25 V. VREFN leaves only 0.1 V of overdrive at ss, -40 C, where
-* a 14.5 um channel has about 0.5 kohm of channel resistance behind its gate
-* (ngspice's quasi-static model does not show it), so the devices are 2 um
-* fingers.
+* 11.2 to 11.4 pF at 1.25 V. VREFN leaves only 0.1 V of overdrive at ss,
+* -40 C, where a 14.5 um channel holds about 0.5 kohm of channel resistance
+* behind its gate (the quasi-static model does not show it), so the devices
+* are 2 um fingers.
 xdrp1 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xdrp2 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xdrp3 vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=9 mult=9 ad=5.8 as=5.8 pd=40.6 ps=40.6

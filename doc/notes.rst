@@ -57,6 +57,31 @@ Fold nodes at the rail in the telescopic phase
    steer_b now rest the fold nodes on the telescopic tail, and both
    configurations sink the same output current.
 
+Slow settling tail at ss_cold
+   At ss_cold stage 1 came within 1 mV of its end value about 26 ns into
+   the hold but within 0.25 mV only at about 41 ns, and the output common
+   mode still moved by 10 mV over the last 25 ns. The tail was worst for
+   residues near 0.2 V and absent near zero. The refresh capacitors of the
+   CMFB set in use hang across the outputs, in series through its rac node,
+   and their output gates (2/0.15 NMOS with 4/0.15 PMOS) pass 0.75 V to
+   1.25 V, where they reach 71 to 170 kohm at ss, -40 C. The refresh set
+   then took about 10 ns to pick up its differential charge, which the OTA
+   had to supply through the loop. The output gates are four times wider.
+   At ss_cold the worst settling time to 0.25 mV fell from 41.7 ns to
+   29.5 ns, the error at 0.2 V of residue from 0.48 mV to 0.12 mV, and the
+   folded drift from 12.4 mV to 7.3 mV. The output common mode sits about
+   8 mV higher than before, from the charge of the wider gates.
+
+Reference decoupling in weak inversion
+   The decoupling on VREFN is thin-oxide NMOS with its gate at 0.75 V, only
+   0.1 V above threshold at ss, -40 C. An AC run of the four 20/14.5
+   devices gave 8.37 pF at 0.75 V and 9.01 pF at 1.25 V (ss, -40 C), less
+   than the 10 pF assumed, and their 14.5 um channels hold about 0.5 kohm of
+   distributed channel resistance at that overdrive, which the
+   quasi-static model does not show. All three references now use 2 um
+   fingers (four instances of 20/2 with m = 9), 10.4 pF at 0.75 V and
+   11.2 to 11.4 pF at 1.25 V over tt, ss_cold and ff_hot.
+
 Bias generator dead state
    vbn came from a cascoded diode that needed vbnc, which needed vbp, which
    needed vbn, and the operating point found ibias at 21 V. The generator now
