@@ -34,6 +34,7 @@ layout: build/layout/core12.gds
 
 build/layout/core12.gds: layout/core12.tcl
 	@mkdir -p $(dir $@)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core12.tcl > build/layout/core12.log 2>&1 \
 	  || { tail -n 30 build/layout/core12.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -n 30 build/layout/core12.log; exit 1; }

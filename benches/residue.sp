@@ -92,11 +92,11 @@ while s lt 17
   let ts = tp - 1e-9
   let th = tp + 2.2e-9
   let te = tp + 49.5e-9
-  let vin = -1
-  let res = -1
-  let d1 = -1
-  let d2 = -1
-  let vr = -1
+  let vin = -100
+  let res = -100
+  let d1 = -100
+  let d2 = -100
+  let vr = -100
   meas tran vin find vin_diff at=$&ts
   meas tran res find out_diff at=$&te
   meas tran d1 find v(xadc.xpair1.t1) at=$&te
@@ -130,6 +130,15 @@ while s lt 17
   let g2 = tp + 52.1e-9 + 6e-9
   let g0 = tp + 52.1e-9
   let h2 = tp + 99.9e-9
+  let fmax = -1
+  let fmin = -1
+  let tmax = -1
+  let tmin = -1
+  let xfmax = -1
+  let xfmin = -1
+  let xtmax = -1
+  let xtmin = -1
+  let vcmref = -1
   meas tran fmax max vcm_out from=$&f1 to=$&f2
   meas tran fmin min vcm_out from=$&f1 to=$&f2
   meas tran tmax max vcm_out from=$&g2 to=$&h2
@@ -157,8 +166,12 @@ while s lt 17
   if abs(xtmin - vcmref) gt ext
     let ext = abs(xtmin - vcmref)
   end
-  if vin gt -1
-    let done = done + 1
+  let cm_read = (fmax gt 0) * (fmin gt 0) * (tmax gt 0) * (tmin gt 0) * (xfmax gt 0) * (xfmin gt 0) * (xtmax gt 0) * (xtmin gt 0) * (vcmref gt 0)
+  let read = (vin gt -100) * (res gt -100) * (d1 gt -100) * (d2 gt -100) * (vr gt -100)
+  if read gt 0
+    if cm_read gt 0
+      let done = done + 1
+    end
   end
   let s = s + 1
 end

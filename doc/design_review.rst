@@ -3,10 +3,14 @@ Design review
 =============
 
 The plan was reviewed before circuit work by working concrete cases through
-it at the worst corner. A second review of the plan added cases S1 to S3. The
-table below gives each failing case, its severity, the fix taken into the
-design and the run that covers it. Runs named "signoff run" are the CI
-configuration signoff/lulpipe.toml at tt, ss_cold and ff_hot.
+it at the worst corner. A second review of the plan added cases S1 to S3.
+The first converter on transistors was then reviewed from its cells, its
+benches and the stage 1 waveforms at ss_cold (cases D1 to D8), and the plan
+for the drawn core and the model from the specification and the landed
+project (cases E1 to E5). The table below gives each failing case, its
+severity, the fix taken into the design and the run that covers it. Runs
+named "signoff run" are the CI configurations signoff/lulpipe.toml and
+signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +73,7 @@ configuration signoff/lulpipe.toml at tt, ss_cold and ff_hot.
      - degrades offset
      - Stage 1 pair sized for 1 LSB input-referred sigma. The offset and the
        code error after offset removal are to be recorded by make mismatch.
-     - make mismatch (not built yet, listed in signoff/pending)
+     - make mismatch, recorded in doc/sweeps.rst
    * - R8
      - A PMOS cascode gated at 0.1 V leaves the input pair 0.05 to 0.08 V of
        saturation margin, none with its well at VDD.
@@ -83,7 +87,7 @@ configuration signoff/lulpipe.toml at tt, ss_cold and ff_hot.
      - margin of the extracted residue row
      - 0.4 mV ratio term, settling to 7.5 time constants, bottom-plate wires
        symmetric about the summing node.
-     - residue bench on the extracted core (not drawn yet)
+     - residue bench on the extracted core12, signoff run
    * - R10
      - Two non-dominant poles at three times the crossover leave 53 degrees.
      - breaks the phase-margin rows
@@ -94,7 +98,7 @@ configuration signoff/lulpipe.toml at tt, ss_cold and ff_hot.
      - blocks the extracted rows
      - core12 gets its layout key in signoff/lulpipe.toml and a second
        configuration of kind analog once drawn.
-     - signoff run on both configurations (not drawn yet)
+     - signoff run on both configurations
    * - S1
      - Every ramp sample ends with the same flash code, so a stuck or
        misaligned flash passes every ramp row.
@@ -120,4 +124,100 @@ configuration signoff/lulpipe.toml at tt, ss_cold and ff_hot.
      - SNDR row could pass falsely
      - A tracking bench of the stage 1 input network on a full-scale
        1.84 MHz sine, fitted into the model.
-     - not built yet, listed in signoff/pending
+     - tracking bench at every corner (row tracking_error); its fit feeds
+       the model, which is not built yet (signoff/pending)
+   * - D1
+     - At ss_cold stage 1 reached 1 mV of its end value about 26 ns into the
+       hold but 0.25 mV only at about 41 ns, with a time constant near
+       10 ns.
+     - margin of the extracted residue row
+     - The cause was the CMFB: the refresh capacitors of the set in use hang
+       across the outputs through gates that pass 0.75 V to 1.25 V and
+       reach 71 to 170 kohm at ss, -40 C. Those gates are four times wider.
+       The residue bench prints the worst time to 0.25 mV.
+     - residue.stage1_settle_ns at every corner, row stage1_settle
+       (project, 40 ns)
+   * - D2
+     - The output common mode falls about 87 mV in the first nanoseconds of
+       each hold, and the drift rows start 8.1 ns into the hold.
+     - the drift rows hide the kick unless the window is stated
+     - The window (6 ns after the start of the hold to its end) and its
+       reason are stated in the bench and the README. The whole-hold
+       excursion is printed as cm_excursion_folded_mv and
+       cm_excursion_telescopic_mv.
+     - residue bench log at every corner
+   * - D3
+     - The residue bench printed error_mv with values in volts.
+     - misleads a reader of the log
+     - The per-sample error is printed in mV.
+     - residue bench log
+   * - D4
+     - The common-mode loop margins ran on a bench copy of core12, so they
+       could never see the drawn core.
+     - the CM stability rows stay schematic
+     - core12 and core34 bring their CMFB loop out as cmfb_in (load gates)
+       and cmfb_out (CMFB output), joined one level up. ota_ac breaks the
+       loop there on the extracted core12, and its ties are one subcircuit
+       driven by a loop.
+     - ota_ac cm_pm rows on the extracted core12, signoff run
+   * - D5
+     - Wire-load capacitors sat inside the cells that core12 draws, and LVS
+       refuses ideal elements.
+     - blocks LVS of core12
+     - ota_shared, cmfb_sc and mdac_caps hold kit devices only. core34 keeps
+       the same estimates in its own wire-load group.
+     - lvs of signoff/lulpipe_core.toml
+   * - D6
+     - The NMOS decoupling on VREFN sits 0.1 V above its threshold at
+       ss_cold.
+     - reference settling at ss_cold
+     - An AC run gave 8.37 pF for the old 20/14.5 devices at 0.75 V and
+       ss_cold, and their long channels add about 0.5 kohm in series. The
+       decoupling is now 2 um fingers, 10.3 pF or more at 0.75 V at every
+       corner and crossing.
+     - decap bench of make crossings, recorded in doc/sweeps.rst
+   * - D7
+     - The fast-input case S3 was not built.
+     - the SNDR row could pass on the model falsely
+     - The tracking bench holds stage 1
+       on a full-scale 1.84 MHz sine and fits its error on level and slope.
+     - tracking bench at every corner, row tracking_error
+   * - D8
+     - No run showed the stability or start-up of OTA 2 and OTA 3.
+     - stability and start-up unshown for two of three amplifiers
+     - ota_ac also breaks both loops of one core34 with stage 5 as load, and
+       the start-up bench runs the whole converter and reads all three
+       output common modes.
+     - ota_ac core34 rows (project, same limits as core12's), startup row,
+       signoff run
+   * - E1
+     - The converter bench grows and the model fault reruns the model at
+       every corner: 100 to 135 minutes of CI on two cores.
+     - CI over its limit on a small machine
+     - Both configurations run side by side. CPU minutes and a 2-core
+       estimate are recorded. The model part is not built yet.
+     - CI time in the README
+   * - E2
+     - A circuit fault patched into a cell that is drawn changes nothing
+       simulated once the core is extracted.
+     - faults that cannot fail
+     - The ota_ac fault sits in the bias generator, which stays schematic.
+     - faults check of signoff/lulpipe.toml
+   * - E3
+     - A layout fault patches the script, but signoff builds nothing and a
+       clean clone has no layout.
+     - layout fault and extracted rows cannot run
+     - make test builds the layout. The layout fault sits in the kind-analog
+       configuration with build = "make layout" and fails its LVS.
+     - faults check of signoff/lulpipe_core.toml
+   * - E4
+     - signoff sim --at cannot set process or passives, so the crossings
+       need corners of their own.
+     - crossings cannot run as written
+     - The crossing corners sit in sweeps/crossings.toml, outside signoff/.
+     - make crossings, recorded in doc/sweeps.rst
+   * - E5
+     - As D8.
+     - as D8
+     - as D8
+     - as D8

@@ -1,0 +1,653 @@
+# ==========================================================================
+# core12.tcl: OTA 1, CMFB and stage 1-2 capacitor arrays
+# ==========================================================================
+# Every terminal drops on metal3 to a metal2 track in the channel above its
+# row. Nets that reach several channels climb on metal3 spines at the sides.
+# Sizes are in um.
+
+drc off
+load core12
+
+# ---------------------------------------------------------------- geometry
+set devgap     2.4   ;# gencell to gencell, clears wells on other nets
+set pinout     0.7   ;# source and drain pins outside the gencell
+set pitch      0.9   ;# channel track pitch
+set spinepitch 1.0
+set window     7.0   ;# gap on the array axis in both input pair rows
+
+set pins     {}      ;# {channel net x y kind}
+set channels {}      ;# {channel {net y ...}}
+
+proc um {value} {format %.3fum [expr {round($value * 200) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y half} {rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]}
+proc vwire {layer x y1 y2 half} {rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
+
+# ------------------------------------------------------------------- vias
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2   [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc pin {channel net x y {kind up}} {
+    global pins
+    lappend pins [list $channel $net $x $y $kind]
+}
+
+# bounding box of a placed cell, from Magic's internal units of 5 nm
+proc bbox {name} {
+    select cell $name
+    set corners [lmap value [box values] {expr {$value / 200.0}}]
+    select clear
+    return $corners
+}
+
+# Place a gencell with its bounding box at (x, y) and return that box.
+# Transistor gencells grow 0.265 um beyond the cursor, MIM gencells do not.
+proc place {name device x y args} {
+    set inset [expr {[string match *cap_mim* $device] ? 0.0 : 0.265}]
+    box [um [expr {$x + $inset}]] [um [expr {$y + $inset}]] [um [expr {$x + $inset}]] [um [expr {$y + $inset}]]
+    magic::gencell sky130::$device $name {*}$args
+    return [bbox $name]
+}
+
+# ------------------------------------------------------------- transistor
+# Even diffusion columns form terminal a (pin left), odd columns terminal b
+# (pin right). Fingers shorter than 0.26 um get gate contacts on alternate
+# sides, so their bottom gate strap is looped round on the right.
+proc mos {channel name type w l nf x y gate a b body} {
+    global pinout
+    lassign [place $name sky130_fd_pr__${type}_01v8 $x $y w $w l $l nf $nf guard 1 viagl 100] x1 y1 x2 y2
+    set cx    [expr {($x1 + $x2) / 2.0}]
+    set cy    [expr {($y1 + $y2) / 2.0}]
+    set step  [expr {$l + 0.29}]
+    set gatey [expr {$cy + $w / 2.0 + ($type eq "nfet" ? 0.275 : 0.32)}]
+    set lowy  [expr {2 * $cy - $gatey}]
+
+    # source and drain straps
+    set ya    [expr {$cy - $w / 4.0}]
+    set yb    [expr {$cy + $w / 4.0}]
+    set left  [expr {$x1 - $pinout}]
+    set right [expr {$x2 + $pinout}]
+    set xa {}
+    set xb {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set column [expr {$cx + ($k - $nf / 2.0) * $step}]
+        if {$k % 2 == 0} {
+            lappend xa $column
+            via1 $column $ya
+        } else {
+            lappend xb $column
+            via1 $column $yb
+        }
+    }
+    hwire metal2 $left [expr {[lindex $xa end] + 0.16}] $ya 0.16
+    hwire metal2 [expr {[lindex $xb 0] - 0.16}] $right $yb 0.16
+    via2 $left $ya
+    via2 $right $yb
+    pin $channel $a $left $ya
+    pin $channel $b $right $yb
+
+    # gate straps
+    set gatex [expr {$cx + 0.2}]
+    set first [expr {$cx + (0.5 - $nf / 2.0) * $step}]
+    set last  [expr {$cx + ($nf / 2.0 - 0.5) * $step}]
+    if {$nf > 1 && $l < 0.26} {
+        set loop [expr {$x2 + 0.3}]
+        hwire metal1 [expr {$first + $step - 0.145}] [expr {$loop + 0.115}] $gatey 0.115
+        hwire metal1 [expr {$first - 0.145}] [expr {$loop + 0.115}] $lowy 0.115
+        vwire metal1 $loop [expr {$lowy - 0.115}] [expr {$gatey + 0.115}] 0.115
+    } else {
+        # the kit's lone gate pads are below the metal1 area rule
+        hwire metal1 [expr {min($first - 0.145, $gatex - 0.13)}] [expr {max($last + 0.145, $gatex + 0.13)}] $gatey 0.115
+        hwire metal1 [expr {$first - 0.2}] [expr {$last + 0.2}] $lowy 0.115
+    }
+    via1 $gatex [expr {$gatey + 0.045}]
+    via2 $gatex [expr {$gatey + 0.045}]
+    pin $channel $gate $gatex [expr {$gatey + 0.045}]
+
+    # body on the metal1 of the left guard-ring side
+    set ringx [expr {$x1 + ($type eq "nfet" ? 0.21 : 0.265)}]
+    set ringy [expr {$y2 - ($type eq "nfet" ? 0.235 : 0.29) - 0.3}]
+    via1 $ringx $ringy
+    via2 $ringx $ringy
+    pin $channel $body $ringx $ringy
+    return [list $x2 [expr {$y2 + 0.3}]]
+}
+
+# ---------------------------------------------------------------- MIM cap
+# The top plate leaves on metal4 and steps down to metal3 clear of the
+# plate, because unrelated metal3 must keep 1.2 um from a bottom plate. The
+# bottom plate is metal3 and joins its drop directly.
+proc mim {channel name w l x y top bottom} {
+    lassign [place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l] x1 y1 x2 y2
+    set topx [expr {$x1 + 0.9}]
+    set topy [expr {$y2 + 1.45}]
+    vwire metal4 $topx [expr {$y2 - 0.6}] $topy 0.2
+    via3 $topx $topy
+    pin $channel $top $topx $topy
+    pin $channel $bottom [expr {$x2 - 0.4}] [expr {$y2 - 0.2}]
+    return [list $x2 [expr {$topy + 0.2}]]
+}
+
+# ------------------------------------------------------------------- rows
+# A row entry is "mos name type w l nf gate a b body", "mim name w l top
+# bottom" or "window". Returns the top of the row.
+proc row {channel y devices} {
+    global devgap window instances
+    set x 0.0
+    set top $y
+    foreach device $devices {
+        set kind [lindex $device 0]
+        if {$kind eq "window"} {
+            set x [expr {$x + $window - $devgap}]
+            continue
+        }
+        if {$kind eq "mos"} {
+            lassign [mos $channel {*}[lrange $device 1 2] {*}[lrange $device 3 end-4] $x $y {*}[lrange $device end-3 end]] right high
+        } else {
+            lassign [mim $channel {*}[lrange $device 1 3] $x $y {*}[lrange $device 4 5]] right high
+        }
+        lappend instances($channel) [lindex $device 1]
+        set x   [expr {$right + $devgap}]
+        set top [expr {max($top, $high)}]
+    }
+    return $top
+}
+
+# Move a placed row and its pins along x. Moving an area selection takes
+# only the paint, so every gencell of the row is moved by name.
+proc shiftrow {channel y1 y2 dx} {
+    global pins instances
+    set dx   [expr {round($dx * 200) / 200.0}]
+    set way  [expr {$dx < 0 ? "w" : "e"}]
+    set dist [um [expr {abs($dx)}]]
+    box [um -1000] [um $y1] [um 1000] [um $y2]
+    select area
+    move $way $dist
+    foreach name $instances($channel) {
+        select cell $name
+        move $way $dist
+    }
+    select clear
+    set moved {}
+    foreach entry $pins {
+        lassign $entry index net x y kind
+        if {$index == $channel} {set x [expr {$x + $dx}]}
+        lappend moved [list $index $net $x $y $kind]
+    }
+    set pins $moved
+}
+
+# Assign one track to each net of the channel and return the channel top.
+# The positive and negative nets of each differential pair are placed as
+# mirror images about the middle of the channel, between two halves of the
+# other nets, so that both see the same neighbours. Nets listed in top go
+# last, in that order. A name such as vss.1 is an extra vss track that
+# shields its neighbours.
+set partners {outp outn xp xn stp stn lp ln cfp cfn ctp ctn rap ran rbp rbn d2b d2a db1 da1 sp1 sn1 sp2 sn2}
+
+proc channel {index y0 {top {}}} {
+    global pins channels pitch partners
+    set nets {}
+    foreach entry $pins {
+        lassign $entry channel net
+        if {$channel == $index && [lsearch -exact $nets $net] < 0 && [lsearch -exact $top $net] < 0} {lappend nets $net}
+    }
+    set single {}
+    set positive {}
+    foreach net $nets {
+        set at [lsearch -exact $partners $net]
+        if {$at < 0 || [lindex $partners [expr {$at ^ 1}]] ni $nets} {
+            lappend single $net
+        } elseif {$at % 2 == 0} {
+            lappend positive $net
+        }
+    }
+    set negative [lmap net $positive {lindex $partners [expr {[lsearch -exact $partners $net] + 1}]}]
+    set half [expr {[llength $single] / 2}]
+    set nets [concat [lrange $single 0 [expr {$half - 1}]] $positive [lreverse $negative] [lrange $single $half end]]
+    lappend nets {*}$top
+    set tracks {}
+    set y [expr {$y0 + 0.6}]
+    foreach net $nets {
+        lappend tracks $net $y
+        set y [expr {$y + $pitch}]
+    }
+    lappend channels $index $tracks
+    return [expr {$y + 0.4}]
+}
+
+proc track {channel net} {
+    global channels
+    return [dict get [dict get $channels $channel] $net]
+}
+
+# ---------------------------------------------------------------- devices
+# Sink, steered and load units are single-finger gencells with a tied-off
+# dummy at each end. The sink order gives ska and skb (A, B) one centroid
+# and stp and stn (C, D) another, 0.1 of a unit off the row centre. Input
+# pairs are ABBA halves.
+set sinks [list {mos sinkdummy0 nfet 6 2 1 vss vss vss vss}]
+foreach unit [split "DBCACABDADBCACBDBDCA" ""] {
+    set drain [dict get {A xn B xp C stp D stn} $unit]
+    lappend sinks [list mos sink[llength $sinks] nfet 6 2 1 vbn vss $drain vss]
+}
+lappend sinks {mos sinkdummy1 nfet 6 2 1 vss vss vss vss}
+
+# name type w l nf gate a b body
+set steering {
+    {mos mncp  nfet 6.5 0.8  4 vbnc    cfp   outp  vss}
+    {mos mofp  nfet 4   0.15 1 steer   xp    cfp   vss}
+    {mos msfp  nfet 4   0.15 1 steer   stp   xp    vss}
+    {mos mstp2 nfet 4   0.15 1 steer_b stp   tailn vss}
+    {mos mxp   nfet 1   0.15 1 steer_b xp    tailn vss}
+    {mos mntp  nfet 6.5 0.8  4 vbnt    ctp   outp  vss}
+    {mos motp  nfet 4   0.15 1 steer_b d2b   ctp   vss}
+    {mos m2a0  nfet 5   0.5  2 sn2     tailn d2a   vss}
+    {mos m2b0  nfet 5   0.5  2 sp2     tailn d2b   vss}
+    {window}
+    {mos m2b1  nfet 5   0.5  2 sp2     tailn d2b   vss}
+    {mos m2a1  nfet 5   0.5  2 sn2     tailn d2a   vss}
+    {mos motn  nfet 4   0.15 1 steer_b d2a   ctn   vss}
+    {mos mntn  nfet 6.5 0.8  4 vbnt    ctn   outn  vss}
+    {mos mxn   nfet 1   0.15 1 steer_b xn    tailn vss}
+    {mos mstn2 nfet 4   0.15 1 steer_b stn   tailn vss}
+    {mos msfn  nfet 4   0.15 1 steer   stn   xn    vss}
+    {mos mofn  nfet 4   0.15 1 steer   xn    cfn   vss}
+    {mos mncn  nfet 6.5 0.8  4 vbnc    cfn   outn  vss}
+}
+
+# CMFB transmission gates of sets a and b: nfet w and fingers, pfet fingers.
+# Gates on the positive side go left, on the negative side right.
+set gates {}
+foreach {group phase} {a phi1l b phi2l} {
+    set on  $phase
+    set off ${phase}_b
+    foreach {name out node ngate pgate nw nnf pnf} [list \
+            op outp       r${group}p $on  $off 4 2 4 \
+            on outn       r${group}n $on  $off 4 2 4 \
+            c  cmfb_out   r${group}c $on  $off 2 1 1 \
+            rp vcm        r${group}p $off $on  2 1 1 \
+            rn vcm        r${group}n $off $on  2 1 1 \
+            rc vbias_cmfb r${group}c $off $on  2 1 1] {
+        dict set gates m$group${name}n [list mos m$group${name}n nfet $nw 0.15 $nnf $ngate $out $node vss]
+        dict set gates m$group${name}p [list mos m$group${name}p pfet 4   0.15 $pnf $pgate $out $node vdd]
+    }
+}
+set switches [lmap name {
+    maopn maopp mbopn mbopp marpn marpp mbrpn mbrpp
+    macn  macp  marcn marcp mbcn  mbcp  mbrcn mbrcp
+    mbrnp mbrnn marnp marnn mbonp mbonn maonp maonn
+} {dict get $gates $name}]
+
+set cmfbcaps {
+    {mim csp 10.15 10.15 cmfb_out outp}
+    {mim cap 7.13  7.13  rac      rap}
+    {mim cbp 7.13  7.13  rbc      rbp}
+    {mim cbn 7.13  7.13  rbc      rbn}
+    {mim can 7.13  7.13  rac      ran}
+    {mim csn 10.15 10.15 cmfb_out outn}
+}
+
+set loads [list {mos loaddummy0 pfet 4.8 1 1 vdd vdd vdd vdd}]
+foreach unit [split "PNNPPNNPPNNPPNNPPNNP" ""] {
+    set drain [dict get {P lp N ln} $unit]
+    lappend loads [list mos load[llength $loads] pfet 4.8 1 1 cmfb_in vdd $drain vdd]
+}
+lappend loads {mos loaddummy1 pfet 4.8 1 1 vdd vdd vdd vdd}
+
+set pairs {
+    {mos mtail0 pfet 4.8 1    10 vbp  vdd   tailp vdd}
+    {mos mlkp   pfet 5   1    16 vbpc lp    outp  vdd}
+    {mos mpca   pfet 5   0.25 8  vss  da1   xn    da1}
+    {mos m1a0   pfet 5   0.35 4  sn1  tailp da1   tailp}
+    {mos m1b0   pfet 5   0.35 4  sp1  tailp db1   tailp}
+    {window}
+    {mos m1b1   pfet 5   0.35 4  sp1  tailp db1   tailp}
+    {mos m1a1   pfet 5   0.35 4  sn1  tailp da1   tailp}
+    {mos mpcb   pfet 5   0.25 8  vss  db1   xp    db1}
+    {mos mlkn   pfet 5   1    16 vbpc ln    outn  vdd}
+    {mos mtail1 pfet 4.8 1    10 vbp  vdd   tailp vdd}
+}
+
+# ------------------------------------------------------------- placement
+# The summing nodes come down from the array on metal4 through the windows
+# of the pair rows, and run at the top of their channels between vss tracks.
+set shielded {
+    0 {} 1 {} 2 {} 3 {}
+    4 {vss.1 sp2 sn2 vss.2}
+    5 {vss.1 sp1 sn1 vss.2}
+}
+set windows {4 {m2b0 sp2 -1.8 sn2 1.8} 5 {m1b0 sp1 -0.6 sn1 0.6}}
+set y 0.0
+foreach devices [list $sinks $switches $cmfbcaps $loads $steering $pairs] index {0 1 2 3 4 5} {
+    # unrelated metal3 keeps 1.2 um from a MIM bottom plate
+    if {$index == 2} {set y [expr {$y + 1.2}]}
+    set top [row $index $y $devices]
+    set span($index) [list [expr {$y - 0.1}] [expr {$top + 0.1}]]
+    if {[dict exists $windows $index]} {
+        set exits  [lassign [dict get $windows $index] before]
+        set centre [expr {[lindex [bbox $before] 2] + $window / 2.0}]
+        if {![info exists axis]} {
+            set axis $centre
+        } else {
+            shiftrow $index {*}$span($index) [expr {$axis - $centre}]
+        }
+        foreach {net offset} $exits {
+            pin $index $net [expr {$axis + $offset}] 0 above
+        }
+    }
+    set y [expr {[channel $index [expr {$top + 0.2}] [dict get $shielded $index]] + 0.5}]
+}
+
+# centre the lower rows on the axis
+foreach index {0 1 2 3} {
+    set xs {}
+    foreach name $instances($index) {
+        lappend xs {*}[lmap corner {0 2} {lindex [bbox $name] $corner}]
+    }
+    set xs [lsort -real $xs]
+    shiftrow $index {*}$span($index) [expr {$axis - ([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+}
+
+# ------------------------------------------------------------ unit array
+# 14 x 4 units of 5 x 5 um. Columns 1-12 of rows 1 and 2 are active, the
+# rest is a ring of dummies with both plates on vss. Columns right of the
+# vertical axis are mirrored, and row 2 is wired as the mirror image of
+# row 1, so every unit sees the same wires around it.
+set unitw    6.86
+set unith    5.4
+set colgap   2.0
+set midgap   6.0    ;# central column gap carries the four exits on metal4
+set rowgap   2.0
+set bpitch   0.8    ;# bottom-plate bus pitch
+set margin   1.45   ;# unrelated metal3 keeps 1.2 um from a bottom plate
+set sumnets  {sp1 sp2 sn2 sn1}
+set sumpitch 1.6    ;# wide, because every fF here lowers the feedback factor
+set gapm     [expr {2 * $margin + 0.4 + 5 * $sumpitch}]
+set arrayw   [expr {14 * $unitw + 12 * $colgap + $midgap}]
+set ax0      [expr {$axis - $arrayw / 2.0}]
+set ay0      [expr {$y + 1.0 + 8 * $bpitch + 1.0}]
+
+proc unitx {column} {
+    global ax0 unitw colgap midgap
+    set x [expr {$ax0 + $column * ($unitw + $colgap)}]
+    if {$column >= 7} {set x [expr {$x + $midgap - $colgap}]}
+    return $x
+}
+proc unity {row} {
+    global ay0 unith rowgap gapm
+    set y [expr {$ay0 + $row * ($unith + $rowgap)}]
+    if {$row >= 2} {set y [expr {$y + $gapm - $rowgap}]}
+    return $y
+}
+proc side {column} {expr {$column >= 7 ? -1 : 1}}
+proc unitcx {column} {global unitw; expr {[unitx $column] + $unitw / 2.0}}
+proc unitcy {row}    {global unith; expr {[unity $row] + $unith / 2.0}}
+
+for {set column 0} {$column < 14} {incr column} {
+    for {set row 0} {$row < 4} {incr row} {
+        place cu${column}_$row sky130_fd_pr__cap_mim_m3_1 [unitx $column] [unity $row] w 5 l 5
+        if {$column >= 7} {
+            select cell cu${column}_$row
+            sideways
+            select clear
+        }
+    }
+}
+
+# Top-plate net of each active column, and the bottom-plate nets of its
+# row 1 and row 2 units. Stage 1 (A sp1, B sn1) has four columns a side,
+# stage 2 (C sp2, D sn2) two. Each row holds equal Cs and Cf of every side.
+set topnets {A sp1 B sn1 C sp2 D sn2}
+set columns [split "ABCDABBADCBA" ""]
+set bottoms {
+    1 {b1p1 bfp1}  2 {b1n1 bfn1}  3 {b1p2 bfp2}  4 {b1n2 bfn2}  5 {bfp1 b2p1}  6 {bfn1 b2n1}
+    7 {bfn1 b2n1}  8 {bfp1 b2p1}  9 {bfn2 b2n2} 10 {bfp2 b2p2} 11 {b1n1 bfn1} 12 {b1p1 bfp1}
+}
+
+# One summing track per net between the active rows, with a vss shield
+# along each row. Every track spans all active columns, so each row couples
+# to it through equal Cs and Cf. No bottom-plate wire enters this gap.
+set shields [list [expr {[unity 1] + $unith + $margin + 0.2}] [expr {[unity 2] - $margin - 0.2}]]
+foreach net $sumnets index {1 2 3 4} {
+    set sumy($net) [expr {[lindex $shields 0] + $index * $sumpitch}]
+}
+
+# row 1 bottom plates leave downwards, row 2 upwards
+set below {bfp1 bfn1 bfp2 bfn2 b1p1 b1n1 b1p2 b1n2}
+set above {bfp1 bfn1 bfp2 bfn2 b2p1 b2n1 b2p2 b2n2}
+foreach net $below index {0 1 2 3 4 5 6 7} {
+    set busy($net,1) [expr {[unity 0] - 1.0 - $index * $bpitch}]
+}
+foreach net $above index {0 1 2 3 4 5 6 7} {
+    set busy($net,2) [expr {[unity 3] + $unith + 1.0 + $index * $bpitch}]
+}
+
+set busx [dict create]
+for {set column 1} {$column <= 12} {incr column} {
+    set mirror  [side $column]
+    set cx      [unitcx $column]
+    set net     [dict get $topnets [lindex $columns [expr {$column - 1}]]]
+    set topx    [expr {$cx - $mirror * 0.73}]
+    set bottomx [expr {$cx + $mirror * 2.15}]
+    foreach row {1 2} toward {1 -1} bottom [dict get $bottoms $column] {
+        set cy [unitcy $row]
+        rect metal4 [expr {$topx - 0.5}] [expr {$cy + $toward * 2.0}] [expr {$topx + 0.5}] [expr {$sumy($net) + $toward * 0.2}]
+        via3 $topx $sumy($net)
+        via2 $bottomx $cy
+        vwire metal2 $bottomx $cy $busy($bottom,$row) 0.15
+        via1 $bottomx $busy($bottom,$row)
+        dict lappend busx $bottom,$row $bottomx
+    }
+}
+
+foreach net $sumnets {
+    hwire metal3 [unitx 1] [expr {[unitx 12] + $unitw}] $sumy($net) 0.2
+}
+foreach yline $shields {
+    hwire metal3 [expr {[unitcx 0] - 1.0}] [expr {[unitcx 13] + 1.0}] $yline 0.2
+}
+
+# exits run down from the summing tracks to the OTA channels
+foreach entry $pins {
+    lassign $entry channel net x y kind
+    if {$kind ne "above"} continue
+    set landing [track $channel $net]
+    via3 $x $sumy($net)
+    vwire metal4 $x $landing $sumy($net) 0.2
+    via3 $x $landing
+    via2 $x $landing
+    rect metal3 [expr {$x - 0.25}] [expr {$landing - 0.25}] [expr {$x + 0.25}] [expr {$landing + 0.25}]
+}
+
+# Bottom-plate buses. The Cf buses above and below the array are joined
+# outside the ring, positive side on the left and negative on the right.
+set links {bfp1 -1 bfp2 -2 bfn1 1 bfn2 2}
+set labelled {}
+dict for {key xs} $busx {
+    lassign [split $key ,] net row
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.2}]
+    set x2 [expr {[lindex $xs end] + 0.2}]
+    if {[dict exists $links $net]} {
+        set slot [dict get $links $net]
+        set linkx [expr {$slot < 0 ? $ax0 - 0.6 + $slot * $bpitch : $ax0 + $arrayw + 0.6 + $slot * $bpitch}]
+        if {$slot < 0} {set x1 [expr {$linkx - 0.2}]} else {set x2 [expr {$linkx + 0.2}]}
+        if {$row == 1} {
+            vwire metal2 $linkx $busy($net,1) $busy($net,2) 0.15
+            via1 $linkx $busy($net,1)
+            via1 $linkx $busy($net,2)
+        }
+    }
+    hwire metal1 $x1 $x2 $busy($net,$row) 0.2
+    if {[lsearch $labelled $net] < 0} {
+        lappend labelled $net
+        rect metal1 [lindex $xs 0] [expr {$busy($net,$row) - 0.2}] [expr {[lindex $xs 0] + 0.4}] [expr {$busy($net,$row) + 0.2}]
+        label $net c metal1
+    }
+}
+
+# vss lines on metal4 in the column gaps keep each top plate from the
+# bottom-plate strip of the next column. They end on the top dummy bar.
+for {set column 0} {$column < 13} {incr column} {
+    set x [expr {([unitx $column] + $unitw + [unitx [expr {$column + 1}]]) / 2.0}]
+    foreach offset [expr {$column == 6 ? {-2.5 2.5} : 0.0}] {
+        vwire metal4 [expr {$x + $offset}] [unity 1] [unitcy 3] 0.2
+        foreach yline $shields {via3 [expr {$x + $offset}] $yline}
+    }
+}
+
+# dummy ring: a metal4 bar shorts each dummy, and bars and side columns
+# join the ring
+set left  [unitcx 0]
+set right [unitcx 13]
+hwire metal4 [expr {$left - 2.5}] [expr {$right + 2.5}] [unitcy 3] 0.5
+hwire metal4 [expr {$left - 2.5}] [expr {[unitcx 6] + 3.2}] [unitcy 0] 0.5
+hwire metal4 [expr {[unitcx 7] - 3.2}] [expr {$right + 2.5}] [unitcy 0] 0.5
+hwire metal3 [unitcx 6] [unitcx 7] [unitcy 0] 1.0
+foreach column {0 13} {
+    set mirror [side $column]
+    set cx     [unitcx $column]
+    vwire metal4 [expr {$cx - $mirror * 0.73}] [unitcy 0] [unitcy 3] 0.5
+    foreach row {1 2} {
+        hwire metal4 [expr {$cx - $mirror * 2.5}] [expr {$cx + $mirror * 3.2}] [unitcy $row] 0.5
+    }
+}
+
+# ----------------------------------------------------------------- wiring
+# Drops from each pin to its track, then tracks and spines. Positive nets
+# climb on the left and negative ones on the right, as mirror images about
+# the axis, so that both halves of a pair carry the same wire. Spines are
+# listed from the core outwards.
+set spinesides {
+    left  {xp stp lp outp rap rbp vss rac cmfb_out rbc}
+    right {xn stn ln outn ran rbn vdd}
+}
+proc base {name} {lindex [split $name .] 0}
+set seen {}
+foreach {index tracks} $channels {
+    foreach {name y} $tracks {
+        set net [base $name]
+        if {![dict exists $seen $net] || [lindex [dict get $seen $net] end] != $index} {dict lappend seen $net $index}
+    }
+}
+set reach [expr {$arrayw / 2.0 + 3.0}]
+foreach entry $pins {set reach [expr {max($reach, abs([lindex $entry 2] - $axis))}]}
+set spines {}
+foreach {side nets} $spinesides {
+    set direction [expr {$side eq "left" ? -1 : 1}]
+    set index 0
+    foreach net $nets {
+        if {[llength [dict get $seen $net]] < 2} continue
+        lappend spines $net
+        set spinex($net) [expr {$axis + $direction * ($reach + 1.5 + $index * $spinepitch)}]
+        incr index
+    }
+}
+
+foreach entry $pins {
+    lassign $entry channel net x y kind
+    if {$kind ne "up"} continue
+    set landing [track $channel $net]
+    vwire metal3 $x $y $landing 0.2
+    via2 $x $landing
+}
+
+# Each track of a pair also spans the mirror image of its partner's pins,
+# so that the two tracks are mirror images and load their nets alike.
+foreach {index tracks} $channels {
+    set reached {}
+    foreach entry $pins {
+        lassign $entry channel net x
+        if {$channel == $index} {dict lappend reached $net $x}
+    }
+    foreach {name y} $tracks {
+        set net [base $name]
+        if {$name ne $net} {
+            set xs [concat {*}[dict values $reached]]
+        } else {
+            set xs [dict get $reached $net]
+            set at [lsearch -exact $partners $net]
+            set partner [lindex $partners [expr {$at ^ 1}]]
+            if {$at >= 0 && [dict exists $reached $partner]} {
+                foreach x [dict get $reached $partner] {lappend xs [expr {2 * $axis - $x}]}
+            }
+        }
+        if {[info exists spinex($net)]} {
+            lappend xs $spinex($net)
+            via2 $spinex($net) $y
+        }
+        set xs [lsort -real $xs]
+        hwire metal2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $y 0.2
+    }
+}
+
+foreach net $spines {
+    set ys {}
+    foreach {index tracks} $channels {
+        foreach {name y} $tracks {
+            if {[base $name] eq $net} {lappend ys $y}
+        }
+    }
+    if {$net eq "vss"} {
+        # vss climbs to the dummy ring and joins it on metal4
+        set ring [unitcy 0]
+        lappend ys $ring
+        via3 $spinex($net) $ring
+        hwire metal4 $spinex($net) [expr {$left - 0.73}] $ring 0.25
+    }
+    set ys [lsort -real $ys]
+    vwire metal3 $spinex($net) [lindex $ys 0] [lindex $ys end] 0.25
+}
+
+# ------------------------------------------------------------------ ports
+set ports {
+    sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
+    outp outn cmfb_in cmfb_out steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb
+    vbp vbpc vbn vbnc vbnt vdd vss
+}
+foreach net $ports {
+    if {[string match {b[12f][pn][12]} $net]} continue
+    if {[info exists spinex($net)]} {
+        set x $spinex($net)
+        set y [track [lindex [dict get $seen $net] 0] $net]
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        label $net c metal3
+    } else {
+        set index [lindex [dict get $seen $net] 0]
+        set y [track $index $net]
+        foreach entry $pins {
+            lassign $entry channel pinnet x
+            if {$channel == $index && $pinnet eq $net} break
+        }
+        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        label $net c metal2
+    }
+}
+
+# ------------------------------------------------------------------ write
+select top cell
+file mkdir build/layout
+gds write build/layout/core12.gds
+quit -noprompt
