@@ -49,6 +49,7 @@ sim: rtl
 unit: build/rtl/directed.vvp
 	$(VVP) -n build/rtl/directed.vvp | tee build/rtl/directed.log
 	@grep -q '^[0-9]* passed, 0 failed' build/rtl/directed.log
+	$(PYTHON) tests/tracking_fit.py
 
 # Both configurations run side by side; each log is printed when it ends.
 signoff: rtl layout
