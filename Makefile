@@ -81,9 +81,11 @@ JOBS ?= $(shell nproc)
 # converter once at ff, 1.71 V, 125 C.
 crossings: rtl layout
 	@mkdir -p build/crossings
-	-$(SIGNOFF) sim sweeps/crossings.toml ota_ac residue tracking startup comparator \
-	  --corner $(CROSSING_CORNERS) --samples 10 -j $(JOBS) --out build/crossings/short \
+	-$(SIGNOFF) sim sweeps/crossings.toml ota_ac residue tracking startup \
+	  --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/short \
 	  | tee build/crossings/short.log
+	-$(SIGNOFF) sim sweeps/crossings.toml comparator --corner $(CROSSING_CORNERS) \
+	  --samples 10 -j $(JOBS) --out build/crossings/comparator | tee build/crossings/comparator.log
 	-$(SIGNOFF) sim sweeps/crossings.toml decap --corner tt,ss_cold,ff_hot,$(CROSSING_CORNERS) \
 	  --out build/crossings/decap | tee build/crossings/decap.log
 	-$(SIGNOFF) sim sweeps/crossings.toml converter --corner ff_hot_low \

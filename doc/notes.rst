@@ -72,6 +72,15 @@ Slow settling tail at ss_cold
    folded drift from 12.4 mV to 7.3 mV. The output common mode sits about
    8 mV higher than before, from the charge of the wider gates.
 
+Stage 1 settling at 125 C
+   The residue bench reads 40.6 ns to 0.25 mV at ff_hot and 41 to 43 ns at
+   the hot crossings, against the 40 ns row taken from the settling budget.
+   The slowest samples are the full-scale residues (0.48 V), which reach
+   1 mV at 26 to 32 ns and then settle with a 6 to 7 ns time constant,
+   where residues near 0.2 V settle with about 4.3 ns. The end-of-hold
+   error is 0.10% of full scale there, so the residue row holds. The row is
+   listed as pending.
+
 Reference decoupling in weak inversion
    The decoupling on VREFN is thin-oxide NMOS with its gate at 0.75 V, only
    0.1 V above threshold at ss, -40 C. An AC run of the four 20/14.5
@@ -100,6 +109,23 @@ Low DC gain
    cascodes of 26/0.8, load cascodes of 60/1 and an NMOS pair of 20/0.5 (about
    60 fF of gate, under a third of Cs + Cf of stage 2) give 67.4 dB and
    64.9 dB at tt.
+
+KLU and the extracted core in the AC bench
+   With core12 taken from its extraction, the operating point of ota_ac
+   failed under ``.option klu``: gmin and source stepping both gave up, the
+   run fell back to a pseudo-transient start and the outputs sat 41 mV
+   below VCM. The default sparse solver converges on the same netlist, so
+   ota_ac runs without KLU (about a minute a corner either way). The
+   transient benches keep KLU and still converge by dynamic gmin stepping.
+
+Stage 1 gain error at ff_hot over its budget line
+   On the extracted core the tracking bench fits a held error of -0.21% per
+   volt of residue at ff_hot (-0.09% at tt), about 1.06 mV at 0.5 V of
+   residue against the 0.8 mV finite-gain line of the error budget. The
+   extraction puts about 65 fF on each stage 1 summing node where the
+   schematic estimate held 8 fF, which lowers the feedback factor, and the
+   OTA gain is lowest at ff_hot. The residue row (0.25% of full scale) and
+   the tracking row still hold with margin, so the sizes stand.
 
 Tie inductors in the AC bench
    1 GH ties during the settling transient stopped it with "timestep too
