@@ -45,7 +45,107 @@ all seven corners, and the whole converter once at ff_hot_low.
      - 125 C
      - high
 
-CROSSINGS_TABLE
+The short benches ran on commit 044c6b8 with the extracted core12, on
+2026-12-21, as ``signoff sim sweeps/crossings.toml ota_ac residue tracking
+startup --samples 0`` and ``signoff sim sweeps/crossings.toml comparator
+--samples 10`` at the four corners, and the converter as ``signoff sim
+sweeps/crossings.toml converter --corner ff_hot_low``. The table below
+gives the figures against the rows of CI. Every row holds at every
+crossing except stage1_settle, which misses at the three hot corners and
+is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row limit)
+     - ss_hot
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - OTA 1 gain, folded / telescopic (64 dB min)
+     - 68.5 / 69.7
+     - 66.6 / 67.4
+     - 72.0 / 74.5
+     - 67.7 / 68.5
+   * - OTA 2 gain, folded / telescopic (64 dB min)
+     - 67.9 / 69.0
+     - 65.7 / 67.2
+     - 71.4 / 73.7
+     - 66.6 / 67.9
+   * - OTA 1 phase margin, folded / telescopic (60 deg min)
+     - 83.6 / 87.5
+     - 82.4 / 87.2
+     - 85.3 / 91.6
+     - 83.4 / 87.6
+   * - OTA 2 phase margin, folded / telescopic (60 deg min)
+     - 86.6 / 88.5
+     - 85.8 / 87.8
+     - 89.8 / 92.5
+     - 86.4 / 88.3
+   * - OTA 1 CM phase margin, folded / telescopic (45 deg min)
+     - 79.4 / 83.3
+     - 78.9 / 83.5
+     - 75.2 / 80.7
+     - 78.8 / 83.3
+   * - OTA 2 CM phase margin, folded / telescopic (45 deg min)
+     - 79.9 / 83.5
+     - 78.4 / 82.8
+     - 74.8 / 79.5
+     - 79.0 / 83.2
+   * - Stage 1 residue error (0.25 % FS max)
+     - 0.101
+     - 0.107
+     - 0.054
+     - 0.101
+   * - Stage 1 settling to 0.25 mV (40 ns max)
+     - 43.2, missed
+     - 41.0, missed
+     - 31.7
+     - 42.3, missed
+   * - CM drift, folded / telescopic (20 mV max)
+     - 10.9 / 10.1
+     - 11.0 / 11.2
+     - 11.4 / 8.3
+     - 9.4 / 9.5
+   * - CM excursion over the whole hold, folded / telescopic (mV, no row)
+     - 74.8 / 88.7
+     - 72.4 / 87.0
+     - 79.1 / 70.1
+     - 74.5 / 85.2
+   * - Tracking error, rms (1.57 mV max)
+     - 0.69
+     - 0.76
+     - 0.25
+     - 0.65
+   * - Tracking fit: delay (ps) / level (%)
+     - -301 / -0.172
+     - -152 / -0.191
+     - -47 / -0.065
+     - -185 / -0.163
+   * - Start-up (20 cycles max)
+     - 9
+     - 8
+     - 7
+     - 8
+   * - Comparator, worst mean +- 3 sigma of 10 samples (60 mV max)
+     - 46.2 (+Vref/2)
+     - 56.2 (+Vref/2)
+     - 30.0 (-Vref/2)
+     - 50.1 (+Vref/2)
+   * - VREFN decoupling at 0.75 V (10 pF min)
+     - 10.29
+     - 10.43
+     - 10.44
+     - 10.43
+
+The comparator's +Vref/2 flash threshold at ff_hot_low comes within 4 mV
+of its limit on this 10-sample estimate, where the 30-sample CI run at
+ff_hot gave 37.6 mV. The decoupling bench also ran at tt, ss_cold and
+ff_hot (10.45, 10.44 and 10.43 pF at 0.75 V).
+
+The whole converter at ff_hot_low gave every ramp code, every scrambled
+code and both over-range samples and their followers exactly, and
+1.12 mW.
 
 2. Converter under mismatch
 ===========================

@@ -38,6 +38,15 @@ bootstrapped switches, comparators and stage logic of its two stages
 and adds them with overlap. It runs inside the transistor transient through
 ngspice's d_cosim.
 
+core12 is drawn. layout/core12.tcl places the kit's generated devices in
+Magic and writes its own wires: both stages' capacitor arrays in common
+centroid inside a ring of dummy units, ABBA input pairs, interleaved sink
+and load units and a guard ring round every device. Every bench that holds
+core12 simulates its capacitance-only extraction. The other blocks are
+schematics with junction areas and estimated wire loads.
+
+![core12 layout](doc/core12_layout.png)
+
 ## Interface
 
 The analog cell lulpipe has the ports below. The correction logic is a
@@ -78,33 +87,65 @@ where F is the number of flash bits set. The centre of code n lies at
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone
-(signoff run of signoff/lulpipe.toml, commit 3b3bf54, 2026-12-20) at tt
-(1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff, 1.89 V, 125 C).
-Every figure is from the schematic with junction areas and estimated wire
-loads. Rows that the specification states for the extracted core still run
-on the schematic, because core12 is not drawn yet. Each figure is named
-BENCH.FIGURE as the bench prints it.
+The figures below come from one run of `.ci/run` in a fresh clone (signoff
+run of signoff/lulpipe.toml and signoff/lulpipe_core.toml, commit fe97909,
+2026-12-21) at tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot
+(ff, 1.89 V, 125 C). Every bench that holds core12 (converter, startup,
+residue, tracking, ota_ac) simulates its capacitance-only extraction, with
+every other block as a schematic with junction areas and estimated wire
+loads. signoff reports those rows as met "on the schematic", because the
+surrounding blocks are not drawn. Each figure is named BENCH.FIGURE as the
+bench prints it.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- | --- |
-| converter.ramp_error_codes, 64-sample ramp | 0 at tt, 1 elsewhere | 0 | 0 | 0 |
-| converter.order_error_codes, 12 scrambled codes | 0 at tt, 1 elsewhere | 0 | 0 | 0 |
-| converter.power_mw | 3.5 mW at tt | 1.108 | | |
-| startup.settle_cycles | 20 cycles | 6 | 6 | 6 |
-| residue.stage1_error_pct | 0.25% FS | 0.055 | 0.059 | 0.096 |
-| residue.cm_drift_folded_mv | 20 mV | 4.9 | 12.9 | 6.8 |
-| residue.cm_drift_telescopic_mv | 20 mV | 2.3 | 7.2 | 5.5 |
-| ota_ac.gain_folded_db | 64 dB min | 70.1 | 71.4 | 66.9 |
-| ota_ac.gain_telescopic_db | 64 dB min | 71.8 | 73.3 | 68.1 |
-| ota_ac.pm_folded_deg | 60 deg min | 84.7 | 85.4 | 82.9 |
-| ota_ac.pm_telescopic_deg | 60 deg min | 88.6 | 89.5 | 86.6 |
-| ota_ac.cm_pm_folded_deg | 45 deg min | 73.0 | 76.4 | 74.3 |
-| ota_ac.cm_pm_telescopic_deg | 45 deg min | 77.8 | 81.6 | 79.0 |
+| Row | Limit | Source | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| converter.ramp_error_codes, 64-sample ramp | 0 at tt, 1 elsewhere | core12 extracted | 0 | 0 | 0 |
+| converter.order_error_codes, 12 scrambled codes | 0 at tt, 1 elsewhere | core12 extracted | 0 | 0 | 0 |
+| converter.overrange_error_codes, +-0.6 V to 255 and 0 | 0 | core12 extracted | 0 | 0 | 0 |
+| converter.recovery_error_codes, code after each over-range | 0 at tt, 1 elsewhere | core12 extracted | 0 | 0 | 0 |
+| converter.power_mw | 3.5 mW at tt | core12 extracted | 1.119 | | |
+| startup.settle_cycles, all three OTAs | 20 cycles | core12 extracted | 7 | 8 | 8 |
+| residue.stage1_error_pct | 0.25% FS | extracted | 0.054 | 0.069 | 0.099 |
+| residue.stage1_settle_ns, to 0.25 mV | 40 ns (project, pending) | extracted | 31.8 | 35.7 | 40.6 |
+| residue.cm_drift_folded_mv | 20 mV | extracted | 8.3 | 8.9 | 10.0 |
+| residue.cm_drift_telescopic_mv | 20 mV | extracted | 5.3 | 6.5 | 11.1 |
+| tracking.error_rms_mv, 1.84 MHz sine | 1.57 mV (project) | extracted | 0.27 | 0.24 | 0.65 |
+| ota_ac.gain_folded_db | 64 dB min | extracted | 70.9 | 72.0 | 67.7 |
+| ota_ac.gain_telescopic_db | 64 dB min | extracted | 72.6 | 74.6 | 68.4 |
+| ota_ac.pm_folded_deg | 60 deg min | extracted | 83.0 | 86.8 | 82.4 |
+| ota_ac.pm_telescopic_deg | 60 deg min | extracted | 87.7 | 92.5 | 87.3 |
+| ota_ac.cm_pm_folded_deg | 45 deg min | extracted | 77.9 | 75.6 | 78.7 |
+| ota_ac.cm_pm_telescopic_deg | 45 deg min | extracted | 82.8 | 80.9 | 83.3 |
+| ota_ac.gain_folded_core34_db | 64 dB min (project) | schematic | 70.1 | 71.4 | 66.6 |
+| ota_ac.gain_telescopic_core34_db | 64 dB min (project) | schematic | 71.9 | 73.6 | 68.0 |
+| ota_ac.pm_folded_core34_deg | 60 deg min (project) | schematic | 86.2 | 91.1 | 85.8 |
+| ota_ac.pm_telescopic_core34_deg | 60 deg min (project) | schematic | 88.3 | 93.6 | 87.8 |
+| ota_ac.cm_pm_folded_core34_deg | 45 deg min (project) | schematic | 77.8 | 76.0 | 78.2 |
+| ota_ac.cm_pm_telescopic_core34_deg | 45 deg min (project) | schematic | 82.2 | 80.3 | 82.7 |
+| cap_ratio.stage1_ratio_error_pct, Cs/Cf - 1 | 0.1% (project) | extracted | 0.012 | 0.010 | 0.013 |
+
+The drift rows read the output common mode from 6 ns after the start of
+each hold to its end. The first nanoseconds hold the charge that the
+output bootstraps and the MDAC switches take from the outputs, which the
+common-mode loop removes within a few of its 2.5 ns time constants. The
+excursion from VCM over the whole hold, that kick included, is 73 to 78 mV
+(residue.cm_excursion_folded_mv) and 71 to 86 mV
+(residue.cm_excursion_telescopic_mv) over the three corners, and it has no
+row. stage1_settle misses at ff_hot and stands in signoff/pending (see
+doc/notes.rst). The tracking row follows from the 48 dB stretch SNDR; its
+derivation is given beside the row in signoff/lulpipe.toml.
+
+The drawn core (signoff/lulpipe_core.toml, kind analog) has no DRC error
+in the kit's KLayout deck nor in Magic's full rules, matches its schematic
+in LVS, covers 28 606 um2 (157.4 um by 181.7 um) and carries 1722 fF of
+extracted wiring. Its stage 1 array extracts to 223.05 fF of Cs and
+223.07 fF of Cf a side. The planted faults are caught: a stage 1 Cs unit
+wired to the other side's plate fails LVS, and a vbpc bias device drawn
+three times too wide fails ota_gain_folded.
 
 The comparator thresholds are untrimmed, as mean plus and minus three sigma
 over 30 fixed-seed mismatch samples, in mV of differential input, against a
-limit of 60 mV either way (comparator.error_*_mv, same run).
+limit of 60 mV either way (comparator.error_*_mv, schematic, same run).
 
 | Threshold | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
@@ -118,33 +159,48 @@ The slowest decision at 1 mV of overdrive over those samples
 (comparator.decision_ns) is 1.22 ns at tt, 2.79 ns at ss_cold and 0.89 ns
 at ff_hot, against the 5 ns of the budget.
 
+Outside CI, `make crossings` ran the short benches at four more corners
+and the whole converter at ff, 1.71 V, 125 C, and `make mismatch` ran the
+converter over ten seeds. doc/sweeps.rst records both with every miss:
+stage1_settle misses at the three hot crossings, and eight of the ten
+seeds move ramp codes by one (the OTA offset is not cancelled).
+
 Not built yet, and listed in signoff/pending: the real-number model (so the
 SNDR rows and the model's agreement with the transistors), the logic bench
-and reset test, the OpenROAD flow, the drawn and extracted core with its
-configuration of kind analog, the tracking bench of the stage 1 input, the
-mismatch run of the whole converter, the planted faults and the datasheet.
+and reset test, the OpenROAD flow, the model and logic faults and the
+datasheet.
 
 ### Run time
 
-The same CI run took 1281 s of wall time on 8 cores. With up to eight runs
-sharing the machine, each run's wall time was 1195 to 1280 s for the
-converter at each corner, 13 to 21 s for a comparator sample, 99 to 103 s
-for residue, 147 to 159 s for startup and 79 to 104 s for ota_ac. The wall
-times of all 102 runs add up to 102 minutes, an upper bound on their CPU
-time. A comparator sample run alone took about 11 s of CPU.
+The CI run above took 1797 s of wall time on 8 cores and 183.5 minutes of
+CPU time (182.1 user, 1.4 system, from the shell's `times` at the end of
+.ci/run). Both configurations run side by side. Under that load the wall
+times of the runs add up to 26 minutes a corner for the converter, 9 for
+start-up, 10 for tracking, 3 for residue, 2 for ota_ac and 19 s for a
+comparator sample, and the ota_ac fault takes 2 minutes after the rows.
+On a machine of 2 cores the same work needs about 92 minutes of CPU time a
+core, so CI should end in about 95 minutes there, inside the 120 minutes
+but with little margin. The unused re-latch and driver devices of the
+stage logic and the tight tolerance of the tracking bench are the first
+places to save time.
 
 ## Commands
 
 The project needs ngspice (with XSPICE and its Icarus shim ivlng), Icarus
-Verilog, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off command
-of this workplace, which judges every figure against the locked limits.
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in signoff/pending.
+Verilog, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and
+`signoff`, the sign-off command of this workplace, which judges every
+figure against the locked limits. Only a run whose last line is SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed stands
+in signoff/pending.
 
 | Command | What it does |
 | --- | --- |
+| `make layout` | draws core12 from layout/core12.tcl into build/layout/core12.gds |
 | `make sim` | whole converter at typical, prints the 64 ramp codes with their ideal values |
-| `make test` | what CI runs: builds the RTL, runs the directed test of the correction logic, then `signoff run` on every configuration in signoff/ |
-| `make crossings` | the short benches at ss 1.71 V 125 C and ff 1.71 V 125 C |
+| `make test` | what CI runs: builds the RTL and the layout, runs the directed test of the correction logic and the known-answer test of the tracking fit, then `signoff run` on both configurations in signoff/ side by side |
+| `make crossings` | short benches at ss_hot, ff_hot_low, ss_rc_low and ff_rc_high (sweeps/crossings.toml), the decoupling bench, and the converter at ff_hot_low |
+| `make mismatch` | the converter at tt over ten fixed seeds with every device's mismatch on (sweeps/mismatch.toml) |
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. The picture of
+the layout is made by `$PYTHON_EXE layout/plot_layout.py` after `make
+layout`.
