@@ -136,7 +136,8 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
        reach 71 to 170 kohm at ss, -40 C. Those gates are four times wider.
        The residue bench prints the worst time to 0.25 mV.
      - residue.stage1_settle_ns at every corner, row stage1_settle
-       (project, 40 ns)
+       (project, 40 ns), met at tt and ss_cold and pending at ff_hot
+       (40.6 ns, full-scale residue at 125 C)
    * - D2
      - The output common mode falls about 87 mV in the first nanoseconds of
        each hold, and the drift rows start 8.1 ns into the hold.

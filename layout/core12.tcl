@@ -247,12 +247,15 @@ proc track {channel net} {
 # dummy at each end. The sink order gives ska and skb (A, B) one centroid
 # and stp and stn (C, D) another, 0.1 of a unit off the row centre. Input
 # pairs are ABBA halves.
-set sinks [list {mos sinkdummy0 nfet 6 2 1 vss vss vss vss}]
-foreach unit [split "DBCACABDADBCACBDBDCA" ""] {
-    set drain [dict get {A xn B xp C stp D stn} $unit]
-    lappend sinks [list mos sink[llength $sinks] nfet 6 2 1 vbn vss $drain vss]
+proc unitrow {name type w l order drains gate rail} {
+    set row [list [list mos ${name}dummy0 $type $w $l 1 $rail $rail $rail $rail]]
+    foreach unit [split $order ""] {
+        lappend row [list mos $name[llength $row] $type $w $l 1 $gate $rail [dict get $drains $unit] $rail]
+    }
+    lappend row [list mos ${name}dummy1 $type $w $l 1 $rail $rail $rail $rail]
 }
-lappend sinks {mos sinkdummy1 nfet 6 2 1 vss vss vss vss}
+
+set sinks [unitrow sink nfet 6 2 DBCACABDADBCACBDBDCA {A xn B xp C stp D stn} vbn vss]
 
 # name type w l nf gate a b body
 set steering {
@@ -309,12 +312,7 @@ set cmfbcaps {
     {mim csn 10.15 10.15 cmfb_out outn}
 }
 
-set loads [list {mos loaddummy0 pfet 4.8 1 1 vdd vdd vdd vdd}]
-foreach unit [split "PNNPPNNPPNNPPNNPPNNP" ""] {
-    set drain [dict get {P lp N ln} $unit]
-    lappend loads [list mos load[llength $loads] pfet 4.8 1 1 cmfb_in vdd $drain vdd]
-}
-lappend loads {mos loaddummy1 pfet 4.8 1 1 vdd vdd vdd vdd}
+set loads [unitrow load pfet 4.8 1 PNNPPNNPPNNPPNNPPNNP {P lp N ln} cmfb_in vdd]
 
 set pairs {
     {mos mtail0 pfet 4.8 1    10 vbp  vdd   tailp vdd}
