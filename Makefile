@@ -41,7 +41,7 @@ build/layout/core12.gds: layout/core12.tcl
 
 # -------------------------------------------------------------- simulation
 # Whole converter at typical; prints the 64 codes with their ideal values.
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/lulpipe.toml converter --corner tt | tee build/sim.log
 	@grep -E '^sample [0-9]+ code' build/signoff/lulpipe.sim.converter/spec/converter/tt/run.log
 
