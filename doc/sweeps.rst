@@ -151,15 +151,128 @@ code and both over-range samples and their followers exactly, and
 ===========================
 
 `make mismatch` runs the converter bench at tt over ten fixed seeds with
-every device's mismatch on. The run below was made on commit eabaea5 on
-2026-12-20, before core12 had its layout key, so core12 is its schematic
-without wire loads here. Its command was
-``signoff sim sweeps/mismatch.toml converter --corner tt --samples 10``.
-The offset is the mean of code minus ideal code over the 64 ramp samples,
-and the error after offset removal subtracts that offset rounded to a
-whole code.
+every device's mismatch on, as ``signoff sim sweeps/mismatch.toml converter
+--corner tt --samples 10``. The offset is the mean of code minus ideal
+code over the 64 ramp samples, and the error after offset removal
+subtracts that offset rounded to a whole code.
 
-The table below lists every seed.
+2.1 Extracted core12
+--------------------
+
+This run was made on commit b6c5a4b on 2026-12-21, with core12 from its
+extraction. The table below lists every seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Offset (codes)
+     - Ramp error (codes)
+     - Ramp error after offset (codes)
+     - Scrambled codes error (codes)
+     - Over-range error (codes)
+     - Error after over-range (codes)
+     - Power (mW)
+   * - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1.066
+   * - 2
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1.079
+   * - 3
+     - 1.09
+     - 2
+     - 1
+     - 2
+     - 0
+     - 2
+     - 1.107
+   * - 4
+     - 0.02
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1.069
+   * - 5
+     - 1.98
+     - 2
+     - 1
+     - 2
+     - 0
+     - 2
+     - 1.101
+   * - 6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.136
+   * - 7
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.119
+   * - 8
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.149
+   * - 9
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.099
+   * - 10
+     - -0.81
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1.111
+
+Every over-range sample clips correctly. Six of the ten seeds miss the
+exact-code rows that hold at tt without mismatch, and two of them (seeds
+3 and 5) move codes by two, beyond the one code that the corner rows
+allow. The offset spreads over -0.8 to +2.0 codes, which is the case R7
+of the design review predicted: the shared OTA is never idle, so its
+offset is not cancelled. After removing the offset, four seeds (3, 4, 5
+and 10) still have one code wrong on the ramp, so mismatch also moves
+individual transitions by up to a code. A start-up offset calibration is
+the candidate remedy. The specification has no row for the converter
+under mismatch, and these misses are listed in signoff/pending.
+
+2.2 Schematic core12
+--------------------
+
+An earlier run on commit eabaea5 on 2026-12-20, before core12 had its
+layout key, held core12 as its schematic without wire loads. Its seeds
+draw different devices, because the extraction splits each device into
+its fingers, so the two runs are not seed-for-seed comparable. The table
+below lists every seed of that run.
 
 .. list-table::
    :header-rows: 1
@@ -253,13 +366,8 @@ The table below lists every seed.
      - 1
      - 1.102
 
-No seed moves any code by more than one, and every over-range sample
-clips correctly. Eight of the ten seeds miss the exact-code rows that hold
-at tt without mismatch (seeds 1 and 4 to 10), which is the case R7 of the
-design review predicted: the shared OTA is never idle, so its offset is
-not cancelled, and the offset spreads over -1 to +1 codes (sigma 0.70
-codes over the ten seeds). After removing the offset, three seeds (5, 8
-and 9) still have one code wrong on the ramp, so mismatch also moves
-individual transitions by up to a code. A start-up offset calibration is
-the candidate remedy; the specification has no row for the converter
-under mismatch.
+No seed of that run moves any code by more than one, and every over-range
+sample clips correctly. Eight of the ten seeds miss the exact-code rows
+(seeds 1 and 4 to 10), the offset spreads over -1 to +1 codes, and after
+removing it three seeds (5, 8 and 9) still have one code wrong on the
+ramp.

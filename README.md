@@ -162,8 +162,9 @@ at ff_hot, against the 5 ns of the budget.
 Outside CI, `make crossings` ran the short benches at four more corners
 and the whole converter at ff, 1.71 V, 125 C, and `make mismatch` ran the
 converter over ten seeds. doc/sweeps.rst records both with every miss:
-stage1_settle misses at the three hot crossings, and eight of the ten
-seeds move ramp codes by one (the OTA offset is not cancelled).
+stage1_settle misses at the three hot crossings, and six of the ten seeds
+move ramp codes, two of them by two codes, because the OTA offset is not
+cancelled.
 
 Not built yet, and listed in signoff/pending: the real-number model (so the
 SNDR rows and the model's agreement with the transistors), the logic bench
