@@ -179,9 +179,11 @@ CPU time (182.1 user, 1.4 system, from the shell's `times` at the end of
 times of the runs add up to 26 minutes a corner for the converter, 9 for
 start-up, 10 for tracking, 3 for residue, 2 for ota_ac and 19 s for a
 comparator sample, and the ota_ac fault takes 2 minutes after the rows.
-On a machine of 2 cores the same work needs about 92 minutes of CPU time a
-core, so CI should end in about 95 minutes there, inside the 120 minutes
-but with little margin. The unused re-latch and driver devices of the
+A second run of `.ci/run` in a fresh clone of commit 6f0d749 took 1942 s
+and 198.7 CPU minutes with the same verdicts. On a machine of 2 cores the
+same work needs 92 to 100 minutes of CPU time a core, so CI should end in
+about 95 to 105 minutes there, inside the 120 minutes but with little
+margin. The unused re-latch and driver devices of the
 stage logic and the tight tolerance of the tracking bench are the first
 places to save time.
 
