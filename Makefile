@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/correction.sv
 COSIM   := build/rtl/correction_cosim.vvp
 
-.PHONY: all rtl layout sim test unit signoff crossings mismatch pending clean
+.PHONY: all rtl layout flow sim test unit signoff crossings mismatch pending clean
 
 all: rtl
 
@@ -39,6 +39,10 @@ build/layout/core12.gds: layout/core12.tcl
 	  || { tail -n 30 build/layout/core12.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -n 30 build/layout/core12.log; exit 1; }
 
+# -------------------------------------------------------------------- flow
+flow:
+	bash flow/run.sh
+
 # -------------------------------------------------------------- simulation
 # Whole converter at typical; prints the 64 codes with their ideal values.
 sim: rtl layout
@@ -50,6 +54,7 @@ unit: build/rtl/directed.vvp
 	$(VVP) -n build/rtl/directed.vvp | tee build/rtl/directed.log
 	@grep -q '^[0-9]* passed, 0 failed' build/rtl/directed.log
 	$(PYTHON) tests/tracking_fit.py
+	$(PYTHON) tests/analysis_test.py
 
 # Both configurations run side by side; each log is printed when it ends.
 signoff: rtl layout

@@ -1,0 +1,71 @@
+# ==========================================================================
+# converter.py: whole converter on transistors, and the model beside it
+# ==========================================================================
+"""Runs benches/converter.sp at the corner that sign-off sets and, in the
+same run, characterises the model's stage gains, offsets and thresholds at
+that corner. The model then converts the same 64-sample ramp, and the
+largest code difference is printed as model_error_codes. The ramp moves
+4 LSB a period, so the model's tracking delay and noise are left out here."""
+
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import analysis                      # noqa: E402
+import characterise                  # noqa: E402
+import simulate                      # noqa: E402
+
+LSB = 1.0 / 256
+RAMP = 64
+
+
+def main():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    benches = os.path.join(ROOT, "benches")
+    leaves = characterise.leaf_cells(os.environ["SIGNOFF_NETLIST"])
+
+    # transistors, with the characterisation beside them
+    deck = characterise.compose(characterise.deck_body(os.path.join(benches, "converter.sp")),
+                                benches, "lulpipe converter: 64-sample ramp on transistors",
+                                leaves)
+    job = characterise.start(run_dir, "transistors", deck)
+    try:
+        report = characterise.characterise(os.path.join(run_dir, "char"), full=False)
+    finally:
+        text = characterise.finish(job)
+
+    transistor = {}
+    for line in text.splitlines():
+        match = re.match(r"^sample (\d+) code (\S+) ideal (\S+)$", line)
+        if match:
+            transistor[int(match.group(1))] = int(float(match.group(2)))
+        if re.match(r"^\w+ = \S+$", line) or re.match(r"^(sample|scrambled|overrange|after) ", line):
+            print(line)
+    if sorted(transistor) != list(range(RAMP)):
+        raise characterise.CharacterisationError("the transistor run gave %d of %d ramp codes"
+                                                 % (len(transistor), RAMP))
+
+    # the model on the same ramp
+    image = simulate.build(run_dir)
+    ramp = [((2 + 4 * index - 127.5) * LSB, 4 * LSB / simulate.PERIOD) for index in range(RAMP)]
+    model = simulate.run(image, os.path.join(run_dir, "char", "params.txt"), ramp,
+                         run_dir, "ramp")
+    for index in range(RAMP):
+        print("model %d code %d transistors %d" % (index, model[index], transistor[index]))
+    for key, value in report.items():
+        print("model_%s = %.6g" % (key, value))
+    print("model_error_codes = %d"
+          % analysis.largest_error(model, [transistor[index] for index in range(RAMP)]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (characterise.CharacterisationError, simulate.ModelError,
+            analysis.AnalysisError) as problem:
+        print("converter bench: %s" % problem, file=sys.stderr)
+        sys.exit(1)
