@@ -45,18 +45,25 @@ def main():
     codes = simulate.run(image, params, sine(POINTS, SIGNAL_BIN, amplitude), run_dir, "sine")
     spectrum = analysis.spectrum(codes, signal_bin=SIGNAL_BIN, points=POINTS)
 
-    # linearity
-    codes = simulate.run(image, params,
-                         sine(HISTOGRAM_POINTS, HISTOGRAM_CYCLES, HISTOGRAM_AMPLITUDE),
-                         run_dir, "histogram")
-    linearity = analysis.sine_linearity(codes)
-
     for key, value in report.items():
         print("%s = %.6g" % (key, value))
     print("sndr_db = %.3f" % spectrum["sndr_db"])
     print("sfdr_db = %.3f" % spectrum["sfdr_db"])
     print("enob_bits = %.3f" % spectrum["enob_bits"])
     print("spur_bin = %d" % spectrum["spur_bin"])
+
+    # linearity
+    # A converter too far off to reach both end codes has no histogram
+    # figures. The spectrum above still stands, so the reason is printed and
+    # the run goes on.
+    codes = simulate.run(image, params,
+                         sine(HISTOGRAM_POINTS, HISTOGRAM_CYCLES, HISTOGRAM_AMPLITUDE),
+                         run_dir, "histogram")
+    try:
+        linearity = analysis.sine_linearity(codes)
+    except analysis.AnalysisError as problem:
+        print("linearity not measured: %s" % problem)
+        return
     print("dnl_lsb = %.3f" % linearity["dnl_lsb"])
     print("inl_lsb = %.3f" % linearity["inl_lsb"])
     print("missing_codes = %d" % linearity["missing_codes"])

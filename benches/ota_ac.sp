@@ -363,6 +363,8 @@ foreach stage 1 2
     let loop_deg = 180+cph(loop)*180/pi
     let pm = -999
     meas ac pm find loop_deg when loop_db=0
+    * loop gain curve for the datasheet plot
+    wrdata loop_{$hold}_{$core}.txt loop_db loop_deg
     let iy = i(vbrkcm_{$core})
     let ti = iy/(1-iy)
     let tv = {$voltage_run}.tv_cm

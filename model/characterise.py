@@ -108,7 +108,9 @@ def pair_deck(run_dir, core, mode):
         "rinn inn_src vinn 50",
         "xadc vdd 0 vinp vinn vrefp vrefn vcm ibias phi1 phi2 out1p out1n d0 d1 d2 d3 front_end",
         "cdec0 d0 0 5f", "cdec1 d1 0 5f", "cdec2 d2 0 5f", "cdec3 d3 0 5f",
-        ".option klu",
+        # At the default tolerance the held error of a sample moves by up to
+        # 0.4 mV at ss_cold, as much as the tracking figures themselves.
+        ".option klu" + (" reltol=1e-4" if mode == "sine" else ""),
         ".tran 1n %g" % stop,
         ".control",
         "set num_threads=1",
@@ -351,6 +353,16 @@ def fit_tracking(samples, vdd):
     return delay, terms, rms
 
 
+def held_error(samples, delay, vdd):
+    """Whole held error of stage 1 against 2 vin - D vref at the fitted delay."""
+    errors = []
+    for index, row in enumerate(samples):
+        instant = (WARM + index + 1) * PERIOD - SAMPLE_LAG + delay
+        ideal = 2 * sine_at(instant) - decision(row[2], row[3], vdd) * row[4]
+        errors.append(row[1] - ideal)
+    return errors
+
+
 # ==========================================================================
 # characterisation
 # ==========================================================================
@@ -399,7 +411,10 @@ def characterise(run_dir, full=True):
         delay, terms, rms = fit_tracking(pair, vdd)
         gain, cubic_term, dac, offset = terms
         params.update(delay_s=delay, cubic=cubic_term / gain)
-        report.update(delay_ps=delay * 1e12, cubic_per_v2=cubic_term / gain)
+        held = held_error(pair, delay, vdd)
+        report.update(delay_ps=delay * 1e12, cubic_per_v2=cubic_term / gain,
+                      tracking_error_rms_mv=math.sqrt(sum(e * e for e in held) / len(held)) * 1e3,
+                      tracking_error_worst_mv=max(abs(e) for e in held) * 1e3)
     else:
         terms, rms = fit_stage([row[0] for row in pair],
                                [decision(row[2], row[3], vdd) for row in pair],
