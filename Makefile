@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/correction.sv
 COSIM   := build/rtl/correction_cosim.vvp
 
-.PHONY: all rtl layout flow sim test unit signoff crossings mismatch pending clean
+.PHONY: all rtl layout flow sim test unit signoff crossings mismatch plots pending clean
 
 all: rtl
 
@@ -47,7 +47,7 @@ flow:
 # Whole converter at typical; prints the 64 codes with their ideal values.
 sim: rtl layout
 	$(SIGNOFF) sim signoff/lulpipe.toml converter --corner tt | tee build/sim.log
-	@grep -E '^sample [0-9]+ code' build/signoff/lulpipe.sim.converter/spec/converter/tt/run.log
+	@grep -E '^sample [0-9]+ code' build/signoff/lulpipe.sim.converter/spec/converter/tt/command.log
 
 # ------------------------------------------------------------------- tests
 unit: build/rtl/directed.vvp
@@ -104,6 +104,20 @@ mismatch: rtl layout
 	@for run in build/mismatch/run/spec/converter/tt_sample_*; do \
 	  echo "$$(basename $$run): $$(grep -E '^(offset_codes|ramp_error_codes|ramp_error_after_offset_codes|order_error_codes|overrange_error_codes|recovery_error_codes) = ' $$run/run.log | tr '\n' ' ')"; \
 	done | sort -V | tee build/mismatch/seeds.log
+
+# --------------------------------------------------------------- plots
+# Datasheet plots from a finished sign-off run (make test), at the corners
+# given. matplotlib comes from PyPI into a venv under build/.
+PLOT_MODEL ?= build/signoff/lulpipe/spec/model/ff_hot
+PLOT_OTA   ?= build/signoff/lulpipe/spec/ota_ac/tt
+VENV       := build/venv
+
+$(VENV)/bin/python:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+
+plots: $(VENV)/bin/python
+	$(VENV)/bin/python doc/plot_datasheet.py $(PLOT_MODEL) $(PLOT_OTA)
 
 clean:
 	rm -rf build

@@ -196,13 +196,21 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
        every corner: 100 to 135 minutes of CI on two cores.
      - CI over its limit on a small machine
      - Both configurations run side by side. CPU minutes and a 2-core
-       estimate are recorded. The model part is not built yet.
+       estimate are recorded. The converter bench characterises only stage
+       gains, offsets and thresholds, in parallel with its transistor run.
+       The model bench runs its five decks side by side in about three
+       minutes a corner, and its 16-sample sine now carries the tracking
+       row, so the 38-sample tracking bench left CI for make crossings.
      - CI time in the README
    * - E2
      - A circuit fault patched into a cell that is drawn changes nothing
        simulated once the core is extracted.
      - faults that cannot fail
-     - The ota_ac fault sits in the bias generator, which stays schematic.
+     - The ota_ac fault and the model fault sit in the bias generator,
+       which stays schematic and which every characterisation deck holds.
+       The model fault (a vbnc bias device ten times too wide) costs the
+       folded stages 7% of closed-loop gain, far more than the redundancy
+       hides.
      - faults check of signoff/lulpipe.toml
    * - E3
      - A layout fault patches the script, but signoff builds nothing and a

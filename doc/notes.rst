@@ -73,13 +73,20 @@ Slow settling tail at ss_cold
    8 mV higher than before, from the charge of the wider gates.
 
 Stage 1 settling at 125 C
-   The residue bench reads 40.6 ns to 0.25 mV at ff_hot and 41 to 43 ns at
+   The residue bench read 40.6 ns to 0.25 mV at ff_hot and 41 to 43 ns at
    the hot crossings, against the 40 ns row taken from the settling budget.
-   The slowest samples are the full-scale residues (0.48 V), which reach
-   1 mV at 26 to 32 ns and then settle with a 6 to 7 ns time constant,
-   where residues near 0.2 V settle with about 4.3 ns. The end-of-hold
-   error is 0.10% of full scale there, so the residue row holds. The row is
-   listed as pending.
+   The slowest samples are the full-scale residues (0.48 V). A waveform of
+   the residue deck at ff_hot shows the differential error falling with
+   about 4.4 ns down to 5 mV and then with about 6 ns, while residues near
+   zero keep 4.4 ns to the end. The tail sits on the output at 0.75 V,
+   which still moves 2 mV at 20 ns and settles with 8 to 11 ns, and the
+   output common mode creeps down by about 0.2 mV every 5 ns through the
+   hold. Three changes were tried on the residue bench at ff_hot. The wider
+   CMFB output gates (see above) cut ss_cold but left ff_hot at 40.6 ns.
+   A lower vbnc (xmnb 1.3 um wide instead of 1 um) made it 41.4 ns and the
+   residue error 0.157%, so the fold cascodes are not the limit. Every OTA
+   current 20% higher (xmr0 7.2 um wide instead of 6 um) gave 36.0 ns with
+   the residue error unchanged at 0.10%, and that change stands.
 
 Reference decoupling in weak inversion
    The decoupling on VREFN is thin-oxide NMOS with its gate at 0.75 V, only
