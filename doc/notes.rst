@@ -243,3 +243,20 @@ Run time of the converter bench
    step bound, xtrtol = 7 (the decisions crossing the bridges are static at
    every clock edge) and KLU, which halved the analysis time of a 1 us slice
    (278 s to 128 s of analysis).
+
+Planted faults
+==============
+
+The ota_ac fault stopped failing its row
+   After every OTA current rose by 20%, the planted vbpc fault (xmpb three
+   times too wide) took the core34 outputs more than 20 mV from VCM at the
+   operating point of ota_ac, so the deck stopped with an error at every
+   corner and no gain figure moved from pass to fail. A slip of one and a
+   half times (2.7 um for 1.8 um) keeps the operating point and takes the
+   folded gain of core12 to 61.5 dB at ff_hot.
+
+The model fault
+   A stage 1 bootstrap capacitor 2.5 times too small moved no model figure
+   (SNDR 49.3 dB at tt, delay -284 ps for -111 ps), and one ten times too
+   small broke every stage. The model fault is a vbnc bias device ten times
+   too wide, which costs the folded stages 6% of closed-loop gain.

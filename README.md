@@ -141,7 +141,7 @@ in LVS, covers 28 606 um2 (157.4 um by 181.7 um) and carries 1722 fF of
 extracted wiring. Its stage 1 array extracts to 223.05 fF of Cs and
 223.07 fF of Cf a side. The planted faults are caught: a stage 1 Cs unit
 wired to the other side's plate fails LVS, and a vbpc bias device drawn
-three times too wide fails ota_gain_folded.
+one and a half times too wide fails ota_gain_folded.
 
 The comparator thresholds are untrimmed, as mean plus and minus three sigma
 over 30 fixed-seed mismatch samples, in mV of differential input, against a
