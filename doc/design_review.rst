@@ -209,8 +209,8 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
      - The ota_ac fault and the model fault sit in the bias generator,
        which stays schematic and which every characterisation deck holds.
        The model fault (a vbnc bias device ten times too wide) costs the
-       folded stages 7% of closed-loop gain, far more than the redundancy
-       hides.
+       folded stages 5% to 8% of closed-loop gain, far more than the
+       redundancy hides.
      - faults check of signoff/lulpipe.toml
    * - E3
      - A layout fault patches the script, but signoff builds nothing and a

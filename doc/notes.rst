@@ -259,4 +259,4 @@ The model fault
    A stage 1 bootstrap capacitor 2.5 times too small moved no model figure
    (SNDR 49.3 dB at tt, delay -284 ps for -111 ps), and one ten times too
    small broke every stage. The model fault is a vbnc bias device ten times
-   too wide, which costs the folded stages 6% of closed-loop gain.
+   too wide, which costs the folded stages 5% to 8% of closed-loop gain.
