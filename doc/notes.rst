@@ -260,3 +260,14 @@ The model fault
    (SNDR 49.3 dB at tt, delay -284 ps for -111 ps), and one ten times too
    small broke every stage. The model fault is a vbnc bias device ten times
    too wide, which costs the folded stages 5% to 8% of closed-loop gain.
+
+Open items
+==========
+
+Loop gain plateau in the AC deck
+   The double-injection loop gain of ota_ac levels off at 44 to 45 dB
+   below about 1 MHz in both configurations, while the same bench reads
+   66 to 73 dB of OTA gain and the feedback factor is near 0.45. Crossover
+   and phase margin are read near 37 MHz, well above the plateau. The
+   cause has not been found. The ties of the deck are 1 GH inductors and
+   open at these frequencies.

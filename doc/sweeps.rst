@@ -6,7 +6,9 @@ These runs are kept outside CI because of their length. Their
 configurations are sweeps/crossings.toml and sweeps/mismatch.toml, which
 include the sign-off configuration, so every bench, cell and limit is the
 one that CI uses. Each record below names the command, the commit and the
-date of its run, and lists every miss.
+date of its run, and lists every miss. Every record here predates the 20%
+rise of the OTA currents (doc/notes.rst, stage 1 settling at 125 C), and
+neither sweep has been run again since.
 
 1. Corner crossings
 ===================

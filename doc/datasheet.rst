@@ -1,0 +1,589 @@
+=========================================================
+lulpipe: 8-bit 10 MS/s pipelined ADC for SKY130, datasheet
+=========================================================
+
+1. Description
+==============
+
+lulpipe is an 8-bit, 10 MS/s fully differential pipelined analog-to-digital
+converter in SKY130 thin-oxide devices (nfet_01v8, pfet_01v8) and
+cap_mim_m3_1 capacitors, for the sensor-interface tiles of automotive and
+industrial controllers. Six 1.5-bit stages and a 2-bit flash resolve the
+code. Adjacent stages share one OTA, whose current the clock steers
+between a PMOS input pair (folded cascode, odd stage) and an NMOS input
+pair (telescopic cascode, even stage), so three OTAs serve six stages and
+none is ever idle. There is no front sample-and-hold: stage 1 and its two
+comparators sample the input on the same clock edge through bootstrapped
+switches. A switched-capacitor common-mode feedback sets each OTA's output
+common mode. Digital error correction aligns the stage decisions and adds
+them with overlap in a small synthesised block.
+
+The converter runs from 1.71 V to 1.89 V over -40 C to 125 C with a 1 V
+peak-to-peak differential full scale and dissipates 1.336 mW at
+typical conditions.
+
+2. Interface
+============
+
+2.1 Analog cell
+---------------
+
+The analog cell lulpipe has the ports in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.71 V to 1.89 V
+   * - VINP, VINN
+     - input
+     - differential input around VCM, 1 V peak-to-peak differential
+   * - VREFP, VREFN, VCM
+     - input
+     - 1.25 V, 0.75 V and 1.00 V, each decoupled by at least 10 pF inside the IP
+   * - IBIAS
+     - input
+     - 10 uA reference current into the pin
+   * - PHI1, PHI2
+     - input
+     - 10 MHz non-overlapping clocks, at least 2 ns apart
+   * - DEC[14:0]
+     - output
+     - t1 and t2 of stages 1 to 6 (DEC[2k-2], DEC[2k-1] for stage k), then
+       the flash thermometer DEC[14:12]
+
+The input is sampled at the fall of PHI2. Every DEC bit is stable around
+each rise of PHI1, where the correction logic samples it. Stages 1 and 2
+reach the first rise of PHI1 after the sampling instant, stages 3 and 4 the
+second, stages 5 and 6 the third and the flash the fourth.
+
+2.2 Correction logic
+--------------------
+
+The correction logic (rtl/correction.sv) has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - PHI1 of the analog cell
+   * - rst_n
+     - input
+     - asynchronous reset, active low, clears every alignment register
+   * - dec[14:0]
+     - input
+     - DEC[14:0] of the analog cell
+   * - code[7:0]
+     - output
+     - registered output code
+   * - valid
+     - output
+     - high from the fourth rising clk after reset is released
+
+The code of the sample taken at the fall of PHI2 is registered at the
+fourth rise of PHI1 that follows it, so the latency is four clock periods.
+The logic computes
+
+    code = clip(126 + F + sum over k = 1..6 of (t1_k + t2_k - 1) * 2^(7-k), 0, 255)
+
+where F is the number of flash bits set. The centre of code n lies at
+(n - 127.5) LSB of differential input, with LSB = 1 V / 256.
+
+3. Operating conditions
+=======================
+
+Every figure in this datasheet was taken at one of the three corners of the
+table below, which are the corners of sign-off. Four more crossings of
+process, supply, temperature and passives are recorded in doc/sweeps.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.89 V
+     - 125 C
+     - low
+
+The benches drive the clocks, the input and the references through real
+source impedances (50 ohm with 0.2 ns edges for signals and clocks, 20 ohm
+for the references) and feed 10 uA into IBIAS.
+
+4. Performance
+==============
+
+The table below gives every specification row and the main figures at the
+three corners. Each figure names its source. "Extracted" marks a bench that
+holds the drawn core12 as its capacitance-only extraction, with every other
+block as a schematic with junction areas and estimated wire loads.
+"Schematic" marks a bench without core12, and "model" the real-number model
+parameterised from the block runs at the same corner. All figures come from
+the CI run of commit 284d826 on 2026-12-21 (.ci/run in a fresh clone, signoff run of both configurations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (figure)
+     - Limit
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Resolution
+     -
+     - design
+     - 8 bits
+     - 8 bits
+     - 8 bits
+   * - Conversion rate
+     -
+     - design
+     - 10 MS/s
+     - 10 MS/s
+     - 10 MS/s
+   * - Ramp at 64 code centres, worst code error (converter.ramp_error_codes)
+     - 0 at tt, 1 elsewhere
+     - extracted
+     - 0
+     - 0
+     - 0
+   * - Twelve scrambled code centres (converter.order_error_codes)
+     - 0 at tt, 1 elsewhere
+     - extracted
+     - 0
+     - 0
+     - 0
+   * - Over-range of +-0.6 V clipped to 255 and 0 (converter.overrange_error_codes)
+     - 0
+     - extracted
+     - 0
+     - 0
+     - 0
+   * - Code after each over-range (converter.recovery_error_codes)
+     - 0 at tt, 1 elsewhere
+     - extracted
+     - 0
+     - 0
+     - 0
+   * - Power from every bench source (converter.power_mw)
+     - 3.5 mW at tt
+     - extracted
+     - 1.336 mW
+     -
+     -
+   * - Model against transistors on the ramp (converter.model_error_codes)
+     - 1 code
+     - model, extracted
+     - 0
+     - 0
+     - 0
+   * - Start-up after a 1 us supply ramp (startup.settle_cycles)
+     - 20 cycles
+     - extracted
+     - 8
+     - 8
+     - 9
+   * - Stage 1 residue error at the end of hold (residue.stage1_error_pct)
+     - 0.25% FS
+     - extracted
+     - 0.075%
+     - 0.083%
+     - 0.101%
+   * - Stage 1 settling to 0.25 mV (residue.stage1_settle_ns)
+     - 40 ns
+     - extracted
+     - 30.4 ns
+     - 32.7 ns
+     - 36.0 ns
+   * - Output common-mode drift, folded hold (residue.cm_drift_folded_mv)
+     - 20 mV
+     - extracted
+     - 7.4 mV
+     - 8.3 mV
+     - 8.7 mV
+   * - Output common-mode drift, telescopic hold (residue.cm_drift_telescopic_mv)
+     - 20 mV
+     - extracted
+     - 5.1 mV
+     - 6.7 mV
+     - 10.7 mV
+   * - Stage 1 held error on a 1.84 MHz sine, rms (model.tracking_error_rms_mv)
+     - 1.57 mV
+     - extracted
+     - 0.35 mV
+     - 0.26 mV
+     - 0.65 mV
+   * - OTA 1 DC gain, folded (ota_ac.gain_folded_db)
+     - 64 dB
+     - extracted
+     - 69.5 dB
+     - 70.7 dB
+     - 66.6 dB
+   * - OTA 1 DC gain, telescopic (ota_ac.gain_telescopic_db)
+     - 64 dB
+     - extracted
+     - 70.7 dB
+     - 72.8 dB
+     - 66.2 dB
+   * - OTA 1 phase margin, folded (ota_ac.pm_folded_deg)
+     - 60 deg
+     - extracted
+     - 83.0 deg
+     - 86.8 deg
+     - 82.6 deg
+   * - OTA 1 phase margin, telescopic (ota_ac.pm_telescopic_deg)
+     - 60 deg
+     - extracted
+     - 87.7 deg
+     - 92.3 deg
+     - 87.2 deg
+   * - OTA 1 common-mode loop margin, folded (ota_ac.cm_pm_folded_deg)
+     - 45 deg
+     - extracted
+     - 78.6 deg
+     - 76.9 deg
+     - 79.6 deg
+   * - OTA 1 common-mode loop margin, telescopic (ota_ac.cm_pm_telescopic_deg)
+     - 45 deg
+     - extracted
+     - 83.1 deg
+     - 81.5 deg
+     - 83.7 deg
+   * - OTA 2 DC gain, folded and telescopic (ota_ac.gain_*_core34_db)
+     - 64 dB
+     - schematic
+     - 68.3 / 69.6 dB
+     - 69.6 / 71.4 dB
+     - 65.0 / 65.5 dB
+   * - OTA 2 phase margin, folded and telescopic (ota_ac.pm_*_core34_deg)
+     - 60 deg
+     - schematic
+     - 86.3 / 88.4 deg
+     - 91.4 / 93.8 deg
+     - 85.9 / 87.8 deg
+   * - SNDR, 1.838 MHz at -0.5 dBFS (model.sndr_db)
+     - 46 dB, 48 dB stretch
+     - model
+     - 49.33 dB
+     - 49.38 dB
+     - 49.16 dB
+   * - SFDR (model.sfdr_db)
+     - 58 dB stretch
+     - model
+     - 69.6 dB
+     - 68.7 dB
+     - 65.3 dB
+   * - ENOB (model.enob_bits)
+     -
+     - model
+     - 7.90
+     - 7.91
+     - 7.87
+   * - DNL, sine histogram (model.dnl_lsb)
+     -
+     - model
+     - 0.08 LSB
+     - 0.08 LSB
+     - 0.18 LSB
+   * - INL, sine histogram (model.inl_lsb)
+     -
+     - model
+     - 0.16 LSB
+     - 0.12 LSB
+     - 0.24 LSB
+   * - Input-referred noise, estimate (model.noise_estimate_uv)
+     -
+     - .noise estimate, extracted
+     - 225 uV
+     - 192 uV
+     - 273 uV
+
+The comparator rows are untrimmed thresholds, mean plus and minus three
+sigma over 30 fixed-seed mismatch samples, against 60 mV either way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold
+     - tt
+     - ss_cold
+     - ff_hot
+   * - +Vref/4
+     - -17.3 to 15.5 mV
+     - -22.2 to 11.2 mV
+     - -17.8 to 20.1 mV
+   * - -Vref/4
+     - -18.4 to 18.6 mV
+     - -13.7 to 23.6 mV
+     - -26.8 to 22.5 mV
+   * - +Vref/2
+     - -18.6 to 25.2 mV
+     - -27.4 to 19.0 mV
+     - -18.9 to 37.6 mV
+   * - 0
+     - -17.4 to 19.4 mV
+     - -16.7 to 19.0 mV
+     - -24.5 to 28.1 mV
+   * - -Vref/2
+     - -24.4 to 19.4 mV
+     - -17.9 to 27.6 mV
+     - -38.8 to 23.6 mV
+
+5. Dynamic performance and linearity
+====================================
+
+The spectrum below is the model's output for a 1.838 MHz sine at -0.5 dBFS,
+753 cycles in 4096 points, at ff_hot, the corner of lowest SNDR.
+The model takes each stage's gain, DAC level and offset, the comparator
+thresholds, the tracking delay and odd-order tracking error of stage 1, and
+a seeded noise estimate (section 9) from the transistor runs of that
+corner. It does not hold the held error left after its fit
+(0.02 mV rms at stage 1's output) nor any mismatch.
+
+.. figure:: spectrum.png
+
+   Output spectrum of the model at ff_hot (model bench, ff_hot, CI run of commit 284d826,
+   model.sndr_db and model.sfdr_db).
+
+DNL and INL below come from a code histogram of a 2053-cycle sine of
+0.51 V amplitude over 32768 samples, which overdrives both end codes.
+Their noise is mostly the histogram's own count statistics.
+
+.. figure:: linearity.png
+
+   DNL and INL of the model at ff_hot (model bench, ff_hot, CI run of commit 284d826,
+   model.dnl_lsb and model.inl_lsb).
+
+The model and the transistors convert the same 64-sample ramp in the
+converter bench at every corner. Their largest code difference is printed
+as converter.model_error_codes (section 4).
+
+6. Shared OTA
+=============
+
+Each OTA is a folded cascode while its odd stage holds (PHI1) and a
+telescopic cascode while its even stage holds (PHI2). The differential loop
+is broken at the feedback switch of the stage in hold and measured by
+double injection, with the hold network and the next stage's sampling
+network as load.
+
+.. figure:: loop_gain.png
+
+   Differential loop gain of OTA 1 on the extracted core12 in both
+   configurations at ff_hot (ota_ac bench, ff_hot, CI run of commit 284d826).
+
+The loop crosses unity near 37 MHz in the folded configuration at ff_hot
+with 82.6 degrees of margin. Below about 1 MHz the measured loop gain
+levels off at 44 to 45 dB, well under the product of the OTA's DC gain
+that the same bench reads (66.6 dB folded at ff_hot, output over
+summing-node difference at 1 kHz) and a feedback factor near 0.45. The
+cause of this plateau has not been found, and doc/notes.rst keeps it as an
+open item. The closed-loop gain of stage 1 that the model fits in
+transient is 1.9987 at tt, 1.9980 at ss_cold and 1.9943 at ff_hot.
+
+7. Stage 1 residue
+==================
+
+The figure below shows the held residue of stage 1 at the end of each hold
+against its sampled input, from the 16-sample sine of the model's
+characterisation on the extracted core12, with the ideal 1.5-bit transfer
+2 Vin - D Vref. The lower panel shows the whole held error, gain and offset
+included.
+
+.. figure:: residue_transfer.png
+
+   Stage 1 residue transfer at ff_hot (model bench, ff_hot, CI run of commit 284d826).
+
+8. Drawn core
+=============
+
+core12 holds OTA 1, its CMFB and the capacitor arrays of stages 1 and 2.
+layout/core12.tcl places the kit's generated devices in Magic and draws
+its own wires. Both stages' capacitor arrays sit in common centroid inside
+a ring of 32 dummy units, the input pairs are ABBA, sink and load units are
+interleaved with dummies at the ends, and every device has a guard ring.
+
+.. figure:: core12_layout.png
+
+   core12 as drawn (make layout, layout/plot_layout.py).
+
+The drawn core has no DRC error in the kit's KLayout deck nor in Magic's
+full rules and matches its schematic in LVS (signoff run of
+signoff/lulpipe_core.toml in the same CI run). It covers 28 606 um2
+(157.4 um by 181.7 um). Its capacitance-only extraction carries 1722 fF of
+wiring, and the stage 1 array extracts to 223.05 fF of Cs and 223.07 fF of
+Cf a side, a ratio error (cap_ratio.stage1_ratio_error_pct) of 0.012%,
+0.010% and 0.013% at tt, ss_cold and ff_hot against the 0.1% of the budget.
+
+9. Noise estimate
+=================
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the converter's noise is an estimate. It is taken from two
+.noise runs at each corner: the stage 1 sampling network in track, read as
+the charge that the whole array samples, and OTA 1 in the folded hold with
+its hold network, integrated from 1 kHz to 3 GHz and referred to the input
+by the stage gain. The model adds their root sum of squares at the input as
+seeded Gaussian noise. The later stages are left out. The table below gives
+the estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution (model bench figure), input-referred, estimate
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Stage 1 sampling network (noise_sampling_uv)
+     - 127 uV
+     - 104 uV
+     - 160 uV
+   * - OTA 1 in the folded hold (noise_ota_uv)
+     - 185 uV
+     - 161 uV
+     - 221 uV
+   * - Root sum of squares (noise_estimate_uv)
+     - 225 uV
+     - 192 uV
+     - 273 uV
+   * - kT/C of 424 fF a side, for comparison (noise_kt_c_check_uv)
+     - 140 uV
+     - 123 uV
+     - 161 uV
+
+The estimate stays under the 300 uV of the noise budget at every corner,
+which costs at most about 0.25 dB of SNR against the 1.13 mV rms of
+quantisation.
+
+10. Correction logic implementation
+===================================
+
+rtl/correction.sv goes through the stock OpenROAD flow on
+sky130_fd_sc_hd (flow/run.sh) at 10 MHz with a 5% derate, timed with the
+kit's slow library (ss, 100 C, 1.60 V) and fast library (ff, -40 C,
+1.95 V) one at a time.
+
+The table below gives the flow's figures (flow bench, same CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Route and antenna violations (flow.route_violations)
+     - 0
+     - 0
+   * - Setup slack, slow library (flow.setup_slack_slow_ns)
+     - 0 ns min
+     - 18.9 ns
+   * - Hold slack, slow library (flow.hold_slack_slow_ns)
+     - 0 ns min
+     - 0.62 ns
+   * - Setup slack, fast library (flow.setup_slack_fast_ns)
+     - 0 ns min
+     - 19.5 ns
+   * - Hold slack, fast library (flow.hold_slack_fast_ns)
+     - 0 ns min
+     - 0.15 ns
+   * - Self-checking bench failures (logic.failures)
+     - 0
+     - 0
+   * - Unknown outputs after reset (logic.unknown_outputs)
+     - 0
+     - 0
+
+The worst setup path is the 20 ns bound on the asynchronous reset. The
+block holds 146 cells after synthesis, 36 of them flip-flops.
+
+11. Changes from the original design
+====================================
+
+lulpipe carries over the shared-OTA 1.5-bit pipeline of "A low-power,
+fully differential pipelined CMOS A/D converter" (Zhu, Ma, Ye and Hong,
+Chinese Journal of Semiconductors, 2004). That converter was built in
+0.6 um, 5 V CMOS with ten bits, nine stages on five shared OTAs and a 2 V
+differential range, and measured at 20 MS/s. The table below sets its
+published results (section 4, table 1) beside this converter's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Original, 0.6 um, 5 V, measured
+     - lulpipe, SKY130, 1.8 V, model and transistors
+   * - Resolution
+     - 10 bits
+     - 8 bits
+   * - Conversion rate
+     - 20 MS/s
+     - 10 MS/s
+   * - Full scale, differential
+     - 2 V
+     - 1 V
+   * - SNR (lulpipe: SNDR, model)
+     - 48.4 dB at 1.84 MHz
+     - 49.2 dB at 1.838 MHz, worst corner
+   * - SFDR
+     - 55.8 dB
+     - 65.3 dB (model), worst corner
+   * - DNL
+     - 1.75 LSB (10-bit)
+     - 0.18 LSB (8-bit, model)
+   * - INL
+     - 1.95 LSB (10-bit)
+     - 0.24 LSB (8-bit, model)
+   * - Power
+     - 65 mW at 20 MS/s
+     - 1.336 mW at 10 MS/s (transistors, tt)
+
+The original's DNL and INL are in LSB of its 10-bit scale, four times
+finer than this converter's LSB. Its SNR and SFDR were measured with a
+6 MHz clock and a 1.84 MHz input.
+
+The following changed, and why.
+
+- The supply fell from 5 V to 1.8 V, so the full scale fell to 1 V
+  differential and the resolution to 8 bits, where kT/C and the OTA's
+  swing still leave the quantisation noise dominant.
+- At 1.71 V and -40 C the threshold voltages of nfet_01v8 and pfet_01v8
+  add to more than the supply, so no transmission gate passes mid-rail.
+  Every switch on a node that swings through mid-rail is a bootstrapped
+  NMOS, with one bootstrap for each node, side and phase.
+- The PMOS cascodes sit over the input pair with their gates at VSS and
+  their wells tied to their sources, which keeps 0.15 V to 0.18 V of
+  saturation margin at the extreme corners.
+- The steering acts on currents. One NMOS current is steered between the
+  folded cascodes and the telescopic tail, so each output sinks the same
+  current in both configurations and in the gaps, and the common-mode
+  feedback needs no step at a phase change.
+- The common-mode feedback is sized against the drift that the original's
+  conclusion blames for its lost linearity. Its output gates were widened
+  until the refresh capacitors no longer slowed the differential settling,
+  and the output common mode drifts by at most 10.7 mV over a hold.
+- The comparator keeps the Lewis-Gray latch with its threshold set by the
+  W2/W1 ratio of its four linear-region inputs, and forms the flash as well.
+- The correction logic is synthesised with the stock flow rather than drawn.
