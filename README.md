@@ -47,6 +47,19 @@ schematics with junction areas and estimated wire loads.
 
 ![core12 layout](doc/core12_layout.png)
 
+The SNDR and linearity records come from a SystemVerilog real-number model
+(model/lulpipe_model.sv). At each corner the model bench
+(benches/model.py) first runs block decks on transistors through
+model/characterise.py: stages 1 and 2 on the extracted core12 with a
+1.84 MHz sine (stage gains, DAC levels and offsets, stage 1 tracking delay
+and odd-order error), stages 3 and 4 on core34 with stepped inputs, the
+comparator thresholds, and two .noise runs for a noise estimate. The model
+then drives rtl/correction.sv itself, and analysis/ (the project's own FFT,
+SNDR, SFDR, ENOB and DNL/INL code) measures its codes. The converter bench
+(benches/converter.py) runs the transistor deck and, beside it, the same
+characterisation without the sine and the noise, and compares the model
+with the transistors on the ramp.
+
 ## Interface
 
 The analog cell lulpipe has the ports below. The correction logic is a
@@ -88,14 +101,16 @@ where F is the number of flash bits set. The centre of code n lies at
 ## Results
 
 The figures below come from one run of `.ci/run` in a fresh clone (signoff
-run of signoff/lulpipe.toml and signoff/lulpipe_core.toml, commit fe97909,
-2026-12-21) at tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot
-(ff, 1.89 V, 125 C). Every bench that holds core12 (converter, startup,
-residue, tracking, ota_ac) simulates its capacitance-only extraction, with
-every other block as a schematic with junction areas and estimated wire
-loads. signoff reports those rows as met "on the schematic", because the
-surrounding blocks are not drawn. Each figure is named BENCH.FIGURE as the
-bench prints it.
+run of signoff/lulpipe.toml and signoff/lulpipe_core.toml, commit 284d826,
+2026-12-21), which ended with SIGNOFF PASS on both configurations. The
+corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff,
+1.89 V, 125 C). Every bench that holds core12 (converter, startup, residue,
+ota_ac and the model's characterisation) simulates its capacitance-only
+extraction, with every other block as a schematic with junction areas and
+estimated wire loads. signoff reports those rows as met "on the schematic",
+because the surrounding blocks are not drawn. Each figure is named
+BENCH.FIGURE as the bench prints it, and the model's figures come from the
+real-number model parameterised from block runs at the same corner.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -103,45 +118,60 @@ bench prints it.
 | converter.order_error_codes, 12 scrambled codes | 0 at tt, 1 elsewhere | core12 extracted | 0 | 0 | 0 |
 | converter.overrange_error_codes, +-0.6 V to 255 and 0 | 0 | core12 extracted | 0 | 0 | 0 |
 | converter.recovery_error_codes, code after each over-range | 0 at tt, 1 elsewhere | core12 extracted | 0 | 0 | 0 |
-| converter.power_mw | 3.5 mW at tt | core12 extracted | 1.119 | | |
-| startup.settle_cycles, all three OTAs | 20 cycles | core12 extracted | 7 | 8 | 8 |
-| residue.stage1_error_pct | 0.25% FS | extracted | 0.054 | 0.069 | 0.099 |
-| residue.stage1_settle_ns, to 0.25 mV | 40 ns (project, pending) | extracted | 31.8 | 35.7 | 40.6 |
-| residue.cm_drift_folded_mv | 20 mV | extracted | 8.3 | 8.9 | 10.0 |
-| residue.cm_drift_telescopic_mv | 20 mV | extracted | 5.3 | 6.5 | 11.1 |
-| tracking.error_rms_mv, 1.84 MHz sine | 1.57 mV (project) | extracted | 0.27 | 0.24 | 0.65 |
-| ota_ac.gain_folded_db | 64 dB min | extracted | 70.9 | 72.0 | 67.7 |
-| ota_ac.gain_telescopic_db | 64 dB min | extracted | 72.6 | 74.6 | 68.4 |
-| ota_ac.pm_folded_deg | 60 deg min | extracted | 83.0 | 86.8 | 82.4 |
-| ota_ac.pm_telescopic_deg | 60 deg min | extracted | 87.7 | 92.5 | 87.3 |
-| ota_ac.cm_pm_folded_deg | 45 deg min | extracted | 77.9 | 75.6 | 78.7 |
-| ota_ac.cm_pm_telescopic_deg | 45 deg min | extracted | 82.8 | 80.9 | 83.3 |
-| ota_ac.gain_folded_core34_db | 64 dB min (project) | schematic | 70.1 | 71.4 | 66.6 |
-| ota_ac.gain_telescopic_core34_db | 64 dB min (project) | schematic | 71.9 | 73.6 | 68.0 |
-| ota_ac.pm_folded_core34_deg | 60 deg min (project) | schematic | 86.2 | 91.1 | 85.8 |
-| ota_ac.pm_telescopic_core34_deg | 60 deg min (project) | schematic | 88.3 | 93.6 | 87.8 |
-| ota_ac.cm_pm_folded_core34_deg | 45 deg min (project) | schematic | 77.8 | 76.0 | 78.2 |
-| ota_ac.cm_pm_telescopic_core34_deg | 45 deg min (project) | schematic | 82.2 | 80.3 | 82.7 |
+| converter.power_mw | 3.5 mW at tt | core12 extracted | 1.336 | | |
+| converter.model_error_codes, model against transistors on the ramp | 1 code | model and core12 extracted | 0 | 0 | 0 |
+| startup.settle_cycles, all three OTAs | 20 cycles | core12 extracted | 8 | 8 | 9 |
+| residue.stage1_error_pct | 0.25% FS | extracted | 0.075 | 0.083 | 0.101 |
+| residue.stage1_settle_ns, to 0.25 mV | 40 ns (project) | extracted | 30.4 | 32.7 | 36.0 |
+| residue.cm_drift_folded_mv | 20 mV | extracted | 7.4 | 8.3 | 8.7 |
+| residue.cm_drift_telescopic_mv | 20 mV | extracted | 5.1 | 6.7 | 10.7 |
+| model.tracking_error_rms_mv, 1.84 MHz sine, 16 samples | 1.57 mV (project) | extracted | 0.35 | 0.26 | 0.65 |
+| ota_ac.gain_folded_db | 64 dB min | extracted | 69.5 | 70.7 | 66.6 |
+| ota_ac.gain_telescopic_db | 64 dB min | extracted | 70.7 | 72.8 | 66.2 |
+| ota_ac.pm_folded_deg | 60 deg min | extracted | 83.0 | 86.8 | 82.6 |
+| ota_ac.pm_telescopic_deg | 60 deg min | extracted | 87.7 | 92.3 | 87.2 |
+| ota_ac.cm_pm_folded_deg | 45 deg min | extracted | 78.6 | 76.9 | 79.6 |
+| ota_ac.cm_pm_telescopic_deg | 45 deg min | extracted | 83.1 | 81.5 | 83.7 |
+| ota_ac.gain_folded_core34_db | 64 dB min (project) | schematic | 68.3 | 69.6 | 65.0 |
+| ota_ac.gain_telescopic_core34_db | 64 dB min (project) | schematic | 69.6 | 71.4 | 65.5 |
+| ota_ac.pm_folded_core34_deg | 60 deg min (project) | schematic | 86.3 | 91.4 | 85.9 |
+| ota_ac.pm_telescopic_core34_deg | 60 deg min (project) | schematic | 88.4 | 93.8 | 87.8 |
+| ota_ac.cm_pm_folded_core34_deg | 45 deg min (project) | schematic | 78.6 | 77.2 | 79.2 |
+| ota_ac.cm_pm_telescopic_core34_deg | 45 deg min (project) | schematic | 82.6 | 80.8 | 83.1 |
+| model.sndr_db, 1.838 MHz at -0.5 dBFS, 4096 points | 46 dB min (48 dB stretch) | model | 49.33 | 49.38 | 49.16 |
+| model.sfdr_db | 58 dB stretch | model | 69.6 | 68.7 | 65.3 |
+| model.enob_bits | | model | 7.90 | 7.91 | 7.87 |
+| model.dnl_lsb, sine histogram | | model | 0.08 | 0.08 | 0.18 |
+| model.inl_lsb, sine histogram | | model | 0.16 | 0.12 | 0.24 |
+| model.noise_estimate_uv, input-referred (.noise estimate) | | extracted | 225 | 192 | 273 |
 | cap_ratio.stage1_ratio_error_pct, Cs/Cf - 1 | 0.1% (project) | extracted | 0.012 | 0.010 | 0.013 |
+
+The correction logic has no corner of its own. Its self-checking bench
+(logic.failures) and its Icarus reset test (logic.unknown_outputs) read 0
+and 0, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no
+violation (flow.route_violations 0). With a 5% derate its worst setup and
+hold slack are 18.9 ns and 0.62 ns at the slow library and 19.5 ns and
+0.15 ns at the fast one.
 
 The drift rows read the output common mode from 6 ns after the start of
 each hold to its end. The first nanoseconds hold the charge that the
 output bootstraps and the MDAC switches take from the outputs, which the
 common-mode loop removes within a few of its 2.5 ns time constants. The
-excursion from VCM over the whole hold, that kick included, is 73 to 78 mV
-(residue.cm_excursion_folded_mv) and 71 to 86 mV
-(residue.cm_excursion_telescopic_mv) over the three corners, and it has no
-row. stage1_settle misses at ff_hot and stands in signoff/pending (see
-doc/notes.rst). The tracking row follows from the 48 dB stretch SNDR; its
-derivation is given beside the row in signoff/lulpipe.toml.
+excursion from VCM over the whole hold, that kick included, is printed by
+the residue bench as residue.cm_excursion_folded_mv and
+residue.cm_excursion_telescopic_mv and has no row. The tracking row follows
+from the 48 dB stretch SNDR. Its derivation is given beside the row in
+signoff/lulpipe.toml.
 
 The drawn core (signoff/lulpipe_core.toml, kind analog) has no DRC error
 in the kit's KLayout deck nor in Magic's full rules, matches its schematic
 in LVS, covers 28 606 um2 (157.4 um by 181.7 um) and carries 1722 fF of
 extracted wiring. Its stage 1 array extracts to 223.05 fF of Cs and
-223.07 fF of Cf a side. The planted faults are caught: a stage 1 Cs unit
-wired to the other side's plate fails LVS, and a vbpc bias device drawn
-one and a half times too wide fails ota_gain_folded.
+223.07 fF of Cf a side. The four planted faults are caught: a stage 1 Cs
+unit wired to the other side's plate fails LVS, a vbpc bias device drawn
+one and a half times too wide fails ota_gain_folded, a vbnc bias device
+drawn ten times too wide fails the model's SNDR row, and one alignment
+register too few fails the logic bench.
 
 The comparator thresholds are untrimmed, as mean plus and minus three sigma
 over 30 fixed-seed mismatch samples, in mV of differential input, against a
@@ -161,36 +191,57 @@ at ff_hot, against the 5 ns of the budget.
 
 Outside CI, `make crossings` ran the short benches at four more corners
 and the whole converter at ff, 1.71 V, 125 C, and `make mismatch` ran the
-converter over ten seeds. doc/sweeps.rst records both with every miss:
-stage1_settle misses at the three hot crossings, and six of the ten seeds
-move ramp codes, two of them by two codes, because the OTA offset is not
-cancelled.
+converter over ten seeds. doc/sweeps.rst records both with every miss.
+Both records predate the 20% rise of the OTA currents (doc/notes.rst) and
+have not been run again since. The mismatch record stands in
+signoff/pending: six of the ten seeds move ramp codes, two of them by two
+codes, because the OTA offset is not cancelled.
 
-Not built yet, and listed in signoff/pending: the real-number model (so the
-SNDR rows and the model's agreement with the transistors), the logic bench
-and reset test, the OpenROAD flow, the model and logic faults and the
-datasheet.
+doc/datasheet.rst gives the converter as a datasheet, with the spectrum,
+DNL and INL at the worst corner, the OTA's loop gain, the stage 1 residue
+transfer, the drawn core and the noise estimate.
+
+`signoff run --release` was tried on both configurations in a fresh clone
+of commit 284d826, and both ended with SIGNOFF PASS: every locked row is
+met, the four planted faults are caught, and no item that signoff judges
+stands in signoff/pending. The project's own recorded miss
+(mismatch_offset, see above) stays listed there, and no release has been
+cut.
 
 ### Run time
 
-The CI run above took 1797 s of wall time on 8 cores and 183.5 minutes of
-CPU time (182.1 user, 1.4 system, from the shell's `times` at the end of
-.ci/run). Both configurations run side by side. Under that load the wall
-times of the runs add up to 26 minutes a corner for the converter, 9 for
-start-up, 10 for tracking, 3 for residue, 2 for ota_ac and 19 s for a
-comparator sample, and the ota_ac fault takes 2 minutes after the rows.
-A second run of `.ci/run` in a fresh clone of commit 6f0d749 took 1942 s
-and 198.7 CPU minutes with the same verdicts. On a machine of 2 cores the
-same work needs 92 to 100 minutes of CPU time a core, so CI should end in
-about 95 to 105 minutes there, inside the 120 minutes but with little
-margin. The unused re-latch and driver devices of the
-stage logic and the tight tolerance of the tracking bench are the first
-places to save time.
+The CI run above took 2717 s of wall time on 8 cores and 238.3 minutes of
+CPU time (236.0 user, 2.3 system, from the shell's `times` at the end of
+.ci/run). Both configurations run side by side. Under that load the
+converter bench took 32 to 35 minutes a corner (its characterisation runs
+beside the transistor deck), start-up 10 to 11, the comparator 9 to 11 for
+30 samples, the model bench 7 to 8, residue 2.5 to 5, ota_ac 2.5 and the
+flow 5.5. The planted faults took 10 minutes after the rows, most of it
+the model fault, which reruns the model bench at every corner.
+
+A second run of `.ci/run`, in a fresh clone of the same commit held to
+two cores by `taskset -c 0,1`, started at 06:27 and had finished the
+converter, start-up, comparator, residue and ota_ac benches after 92
+minutes, with the model bench, the flow and the planted faults still to
+run. From the times of those parts on 8 cores it should end after about
+115 to 120 minutes, so CI on a machine of 2 cores ends inside its 120
+minutes by a few minutes only, not with the margin that the plan asks for.
+For its first 54 minutes the other six cores ran `signoff run --release`,
+which shares memory and caches with it. The plan's budget of 190 CPU
+minutes and 30 minutes on 8 cores is missed too, and the miss stands in
+signoff/pending as ci_time. The converter bench is the largest part (three
+corners of about 26 minutes each on an idle core). A step bound of 5 ns
+instead of 1 ns gave the same 80 codes and the same power to four digits
+at tt in 21 minutes, where a run with a 2 ns bound beside it took 23.5
+minutes (no 1 ns run was made beside them). It is the first saving to
+try, and the model fault's rerun of the model bench is the second.
 
 ## Commands
 
 The project needs ngspice (with XSPICE and its Icarus shim ivlng), Icarus
-Verilog, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and
+Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 (standard library only
+for the benches and analysis/), the SKY130 kit under `$PDK_ROOT` and
 `signoff`, the sign-off command of this workplace, which judges every
 figure against the locked limits. Only a run whose last line is SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed stands
@@ -200,9 +251,11 @@ in signoff/pending.
 | --- | --- |
 | `make layout` | draws core12 from layout/core12.tcl into build/layout/core12.gds |
 | `make sim` | whole converter at typical, prints the 64 ramp codes with their ideal values |
-| `make test` | what CI runs: builds the RTL and the layout, runs the directed test of the correction logic and the known-answer test of the tracking fit, then `signoff run` on both configurations in signoff/ side by side |
-| `make crossings` | short benches at ss_hot, ff_hot_low, ss_rc_low and ff_rc_high (sweeps/crossings.toml), the decoupling bench, and the converter at ff_hot_low |
+| `make flow` | the correction logic through the stock OpenROAD flow (flow/run.sh), prints its violations and slack |
+| `make test` | what CI runs: builds the RTL and the layout, runs the directed test of the correction logic, the known-answer test of the tracking fit and the tests of analysis/ (each prints its passed and failed cases), then `signoff run` on both configurations in signoff/ side by side |
+| `make crossings` | short benches at ss_hot, ff_hot_low, ss_rc_low and ff_rc_high (sweeps/crossings.toml), the 38-sample tracking bench, the decoupling bench, and the converter at ff_hot_low |
 | `make mismatch` | the converter at tt over ten fixed seeds with every device's mismatch on (sweeps/mismatch.toml) |
+| `make plots` | the datasheet's plots from a finished `make test` (doc/plot_datasheet.py, matplotlib from PyPI in a venv under build/) |
 
 `.ci/run` installs what is missing and calls `make test`. The picture of
 the layout is made by `$PYTHON_EXE layout/plot_layout.py` after `make
