@@ -220,12 +220,11 @@ flow 5.5. The planted faults took 10 minutes after the rows, most of it
 the model fault, which reruns the model bench at every corner.
 
 A second run of `.ci/run`, in a fresh clone of the same commit held to
-two cores by `taskset -c 0,1`, started at 06:27 and had finished the
-converter, start-up, comparator, residue and ota_ac benches after 92
-minutes, with the model bench, the flow and the planted faults still to
-run. From the times of those parts on 8 cores it should end after about
-115 to 120 minutes, so CI on a machine of 2 cores ends inside its 120
-minutes by a few minutes only, not with the margin that the plan asks for.
+two cores by `taskset -c 0,1`, started at 06:27. It had finished every
+bench after about 105 minutes and was still running the planted faults
+after 115 minutes, when this was written, so CI on a machine of 2 cores
+takes about 120 minutes or more, and does not end well inside its 120
+minutes as the plan asks.
 For its first 54 minutes the other six cores ran `signoff run --release`,
 which shares memory and caches with it. The plan's budget of 190 CPU
 minutes and 30 minutes on 8 cores is missed too, and the miss stands in
