@@ -58,9 +58,9 @@ xcmp5     inp5 inn5 vrefn vrefp latch outp5 outn5 vdd 0 comparator ratio=0.5
 * ------------------------------------------------------- stage logic loads
 xlogic1   outp1 outn1 phi1l t1 dec1 phi1e phi2e rp1 rpb1 rn1 rnb1 vdd 0 stage_logic
 xlogic2   outp2 outn2 phi1l t2 dec2 phi1e phi2e rp2 rpb2 rn2 rnb2 vdd 0 stage_logic
-xlogic3   outp3 outn3 0     t3 dec3 phi1e phi2e rp3 rpb3 rn3 rnb3 vdd 0 stage_logic
-xlogic4   outp4 outn4 0     t4 dec4 phi1e phi2e rp4 rpb4 rn4 rnb4 vdd 0 stage_logic
-xlogic5   outp5 outn5 0     t5 dec5 phi1e phi2e rp5 rpb5 rn5 rnb5 vdd 0 stage_logic
+xlogic3   outp3 outn3 t3 dec3 phi1e phi2e vdd 0 flash_logic
+xlogic4   outp4 outn4 t4 dec4 phi1e phi2e vdd 0 flash_logic
+xlogic5   outp5 outn5 t5 dec5 phi1e phi2e vdd 0 flash_logic
 
 * reference switch gates of stage 1 and the digital inputs
 crp1      rp1        0          20f
@@ -79,8 +79,8 @@ cdec5     dec5       0          5f
 
 * Start every decision and re-latch from a known state.
 .ic v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)=0
-.ic v(xlogic1.master)=0 v(xlogic2.master)=0 v(xlogic3.master)=0
-.ic v(xlogic4.master)=0 v(xlogic5.master)=0
+.ic v(xlogic1.xrelat.master)=0 v(xlogic2.xrelat.master)=0 v(xlogic3.xrelat.master)=0
+.ic v(xlogic4.xrelat.master)=0 v(xlogic5.xrelat.master)=0
 
 .control
 set num_threads=1

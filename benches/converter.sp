@@ -106,9 +106,12 @@ abrout [o8 o7 o6 o5 o4 o3 o2 o1 o0] [valid c7 c6 c5 c4 c3 c2 c1 c0] tolevels
 
 * The XSPICE bridges would cut trtol to 1 for the whole circuit. The
 * decisions they carry are static at every clock edge, so the analog
-* default of 7 stands. KLU halves the time of a run this size.
+* default of 7 stands. KLU halves the time of a run this size. The step
+* is bounded at 5 ns: truncation error sets it in every transition, and the
+* clock and input edges are breakpoints. At tt a 1 ns bound gave the same
+* 80 codes and power to 0.01% (doc/notes.rst, converter run time).
 .option xtrtol=7 klu
-.tran 1n {tend + 450n}
+.tran 5n {tend + 450n}
 
 .control
 set num_threads=1

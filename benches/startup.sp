@@ -57,8 +57,11 @@ cdec12 d12 0 5f
 cdec13 d13 0 5f
 cdec14 d14 0 5f
 
+* The step is bounded at 5 ns; truncation error sets it through every clock
+* edge. At tt a 1 ns bound gave the same settle_cycles, with every reading
+* within 0.3 mV (doc/notes.rst, converter run time).
 .option klu
-.tran 1n {tramp + ncycles * 100n}
+.tran 5n {tramp + ncycles * 100n}
 
 .control
 set num_threads=1

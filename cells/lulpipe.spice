@@ -46,9 +46,9 @@ xpair3 out2p out2n gin5p gin5n out3p out3n gin7p gin7n
 xfl1 out3p out3n vrefn vrefp latch_odd f1p f1n vdd vss comparator ratio=0.5
 xfl2 out3p out3n vcm vcm latch_odd f2p f2n vdd vss comparator ratio=0.5
 xfl3 out3p out3n vrefp vrefn latch_odd f3p f3n vdd vss comparator ratio=0.5
-xfll1 f1p f1n vss ft1 dec12 phi1e phi2e fr1 fr1_b fn1 fn1_b vdd vss stage_logic
-xfll2 f2p f2n vss ft2 dec13 phi1e phi2e fr2 fr2_b fn2 fn2_b vdd vss stage_logic
-xfll3 f3p f3n vss ft3 dec14 phi1e phi2e fr3 fr3_b fn3 fn3_b vdd vss stage_logic
+xfll1 f1p f1n ft1 dec12 phi1e phi2e vdd vss flash_logic
+xfll2 f2p f2n ft2 dec13 phi1e phi2e vdd vss flash_logic
+xfll3 f3p f3n ft3 dec14 phi1e phi2e vdd vss flash_logic
 
 * ------------------------------------------------ reference decoupling
 * About 10 pF of thin-oxide NMOS on each reference, 10.4 pF at 0.75 V and

@@ -35,8 +35,8 @@ xsw1 vinp vinn outp outn sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1
 * ----------------------------------------------------------- even stage
 xcmp3 outp outn vrefn vrefp latch_even c3p c3n vdd vss comparator ratio=0.25
 xcmp4 outp outn vrefp vrefn latch_even c4p c4n vdd vss comparator ratio=0.25
-xlog3 c3p c3n phi2l t3 dec3 vdd vdd rp21 rp21_b rn21 rn21_b vdd vss stage_logic
-xlog4 c4p c4n phi2l t4 dec4 vdd vdd rp22 rp22_b rn22 rn22_b vdd vss stage_logic
+xlog3 c3p c3n phi2l t3 dec3 rp21 rp21_b rn21 rn21_b vdd vss even_logic
+xlog4 c4p c4n phi2l t4 dec4 rp22 rp22_b rn22 rn22_b vdd vss even_logic
 xsw2 outp outn outp outn sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + vcmi_n vrefp vrefn g1p g1n gnp gnn gtop2
 + rp21 rp21_b rn21 rn21_b rp22 rp22_b rn22 rn22_b vdd vss mdac_switches scale=1

@@ -244,6 +244,36 @@ Run time of the converter bench
    every clock edge) and KLU, which halved the analysis time of a 1 us slice
    (278 s to 128 s of analysis).
 
+Run time of CI over its budget
+   CI took 45 minutes and 238 CPU minutes on 8 cores against the plan's 30
+   and 190, and more than 115 minutes held to two cores. A profile of 2 us
+   of the converter deck at tt (rusage) put 76% of the analysis in device
+   evaluation (10,279 equations, about 4 Newton iterations per time point),
+   so run time follows the transistor count. Two causes:
+
+   - 15 stage logic slices of 58 transistors each (870 of the converter's
+     1,875) all carried the re-latch and the reference drivers, though the
+     even stages only pass the decision through a transparent re-latch and
+     the flash drives no reference switch. The slice is now three blocks
+     (decision_latch, relatch, ref_driver): stage_logic for the odd stages
+     holds all three, even_logic the latch, the drivers and one output
+     inverter, flash_logic the latch and the re-latch. The converter has
+     198 transistors fewer; nothing in the analog path changed.
+   - Every transient bounded its step at 1 ns. Truncation error sets the
+     step through each edge, and the edges are breakpoints, so the bound
+     only adds points between them. At 5 ns, with the trimmed logic, the
+     converter deck at tt gave the same 80 codes as a 1 ns run beside it,
+     power 1.33551 against 1.33547 mW, in about 18 against 22 minutes;
+     start-up gave the same settle_cycles with every reading within 0.3 mV
+     (430 s to 350 s). The stage 1 sine of the model's characterisation
+     (reltol 1e-4) at ss_cold moved its tracking figure from 0.2618 to
+     0.2624 mV rms and its delay by 0.6 ps, and ran about 10% faster; at
+     reltol 2e-4 the figure moved by 5%, so the tolerance stays. The
+     residue bench keeps 1 ns: at 5 ns its settling time read 27.6 instead
+     of 30.4 ns, because the crossing is interpolated between points. The
+     stepped decks of the characterisation keep 1 ns too: at 5 ns the
+     stage 1 fit residual doubled (0.034 to 0.074 mV).
+
 Planted faults
 ==============
 

@@ -109,9 +109,12 @@ def pair_deck(run_dir, core, mode):
         "xadc vdd 0 vinp vinn vrefp vrefn vcm ibias phi1 phi2 out1p out1n d0 d1 d2 d3 front_end",
         "cdec0 d0 0 5f", "cdec1 d1 0 5f", "cdec2 d2 0 5f", "cdec3 d3 0 5f",
         # At the default tolerance the held error of a sample moves by up to
-        # 0.4 mV at ss_cold, as much as the tracking figures themselves.
+        # 0.4 mV at ss_cold, as much as the tracking figures themselves. At
+        # that tolerance a 5 ns step bound moved the tracking figure by 0.2%
+        # at ss_cold against 1 ns; the steps at the default tolerance keep
+        # 1 ns, which halves their fit residual (doc/notes.rst, run time).
         ".option klu" + (" reltol=1e-4" if mode == "sine" else ""),
-        ".tran 1n %g" % stop,
+        ".tran %s %g" % ("5n" if mode == "sine" else "1n", stop),
         ".control",
         "set num_threads=1",
         "save vinp vinn vrefp vrefn out1p out1n xadc.xpair1.t1 xadc.xpair1.t2"

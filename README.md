@@ -77,7 +77,9 @@ separate digital block.
 Sample n is taken at the fall of PHI2. Odd-stage and flash decisions are
 re-latched inside the IP (master latch in PHI1, slave in PHI2), so every DEC
 bit is stable around each rise of PHI1, where the correction logic samples
-it. The table below counts the rises of PHI1 after the sampling instant,
+it. Even-stage decisions leave their decision latch through one inverter:
+they are made at a fall of PHI1 and held until the next, so they are
+stable at every rise of PHI1 without a re-latch. The table below counts the rises of PHI1 after the sampling instant,
 starting from 0 for the rise that ends the gap.
 
 | Bits | Decided at | Captured at PHI1 rise |
