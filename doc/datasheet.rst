@@ -141,7 +141,7 @@ holds the drawn core12 as its capacitance-only extraction, with every other
 block as a schematic with junction areas and estimated wire loads.
 "Schematic" marks a bench without core12, and "model" the real-number model
 parameterised from the block runs at the same corner. All figures come from
-the CI run of commit 284d826 on 2026-12-21 (.ci/run in a fresh clone, signoff run of both configurations).
+the CI run of commit 9496578 on 2026-12-21 (.ci/run in a fresh clone, signoff run of both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -203,14 +203,14 @@ the CI run of commit 284d826 on 2026-12-21 (.ci/run in a fresh clone, signoff ru
    * - Start-up after a 1 us supply ramp (startup.settle_cycles)
      - 20 cycles
      - extracted
-     - 8
+     - 7
      - 8
      - 9
    * - Stage 1 residue error at the end of hold (residue.stage1_error_pct)
      - 0.25% FS
      - extracted
      - 0.075%
-     - 0.083%
+     - 0.104%
      - 0.101%
    * - Stage 1 settling to 0.25 mV (residue.stage1_settle_ns)
      - 40 ns
@@ -222,18 +222,18 @@ the CI run of commit 284d826 on 2026-12-21 (.ci/run in a fresh clone, signoff ru
      - 20 mV
      - extracted
      - 7.4 mV
-     - 8.3 mV
-     - 8.7 mV
+     - 8.1 mV
+     - 8.8 mV
    * - Output common-mode drift, telescopic hold (residue.cm_drift_telescopic_mv)
      - 20 mV
      - extracted
      - 5.1 mV
-     - 6.7 mV
+     - 6.8 mV
      - 10.7 mV
    * - Stage 1 held error on a 1.84 MHz sine, rms (model.tracking_error_rms_mv)
      - 1.57 mV
      - extracted
-     - 0.35 mV
+     - 0.36 mV
      - 0.26 mV
      - 0.65 mV
    * - OTA 1 DC gain, folded (ota_ac.gain_folded_db)
@@ -293,9 +293,9 @@ the CI run of commit 284d826 on 2026-12-21 (.ci/run in a fresh clone, signoff ru
    * - SFDR (model.sfdr_db)
      - 58 dB stretch
      - model
-     - 69.6 dB
-     - 68.7 dB
-     - 65.3 dB
+     - 69.7 dB
+     - 68.8 dB
+     - 65.4 dB
    * - ENOB (model.enob_bits)
      -
      - model
@@ -344,13 +344,13 @@ sigma over 30 fixed-seed mismatch samples, against 60 mV either way.
      - -27.4 to 19.0 mV
      - -18.9 to 37.6 mV
    * - 0
-     - -17.4 to 19.4 mV
-     - -16.7 to 19.0 mV
-     - -24.5 to 28.1 mV
+     - -17.5 to 19.4 mV
+     - -16.7 to 18.9 mV
+     - -24.7 to 28.0 mV
    * - -Vref/2
-     - -24.4 to 19.4 mV
-     - -17.9 to 27.6 mV
-     - -38.8 to 23.6 mV
+     - -23.9 to 19.2 mV
+     - -17.8 to 27.6 mV
+     - -38.0 to 23.4 mV
 
 5. Dynamic performance and linearity
 ====================================
@@ -365,7 +365,7 @@ corner. It does not hold the held error left after its fit
 
 .. figure:: spectrum.png
 
-   Output spectrum of the model at ff_hot (model bench, ff_hot, CI run of commit 284d826,
+   Output spectrum of the model at ff_hot (model bench, ff_hot, CI run of commit 9496578,
    model.sndr_db and model.sfdr_db).
 
 DNL and INL below come from a code histogram of a 2053-cycle sine of
@@ -374,7 +374,7 @@ Their noise is mostly the histogram's own count statistics.
 
 .. figure:: linearity.png
 
-   DNL and INL of the model at ff_hot (model bench, ff_hot, CI run of commit 284d826,
+   DNL and INL of the model at ff_hot (model bench, ff_hot, CI run of commit 9496578,
    model.dnl_lsb and model.inl_lsb).
 
 The model and the transistors convert the same 64-sample ramp in the
@@ -393,7 +393,7 @@ network as load.
 .. figure:: loop_gain.png
 
    Differential loop gain of OTA 1 on the extracted core12 in both
-   configurations at ff_hot (ota_ac bench, ff_hot, CI run of commit 284d826).
+   configurations at ff_hot (ota_ac bench, ff_hot, CI run of commit 9496578).
 
 The loop crosses unity near 37 MHz in the folded configuration at ff_hot
 with 82.6 degrees of margin. Below about 1 MHz the measured loop gain
@@ -402,7 +402,7 @@ that the same bench reads (66.6 dB folded at ff_hot, output over
 summing-node difference at 1 kHz) and a feedback factor near 0.45. The
 cause of this plateau has not been found, and doc/notes.rst keeps it as an
 open item. The closed-loop gain of stage 1 that the model fits in
-transient is 1.9987 at tt, 1.9980 at ss_cold and 1.9943 at ff_hot.
+transient is 1.9987 at tt, 1.9981 at ss_cold and 1.9943 at ff_hot.
 
 7. Stage 1 residue
 ==================
@@ -415,7 +415,7 @@ included.
 
 .. figure:: residue_transfer.png
 
-   Stage 1 residue transfer at ff_hot (model bench, ff_hot, CI run of commit 284d826).
+   Stage 1 residue transfer at ff_hot (model bench, ff_hot, CI run of commit 9496578).
 
 8. Drawn core
 =============
@@ -549,7 +549,7 @@ published results (section 4, table 1) beside this converter's.
      - 49.2 dB at 1.838 MHz, worst corner
    * - SFDR
      - 55.8 dB
-     - 65.3 dB (model), worst corner
+     - 65.4 dB (model), worst corner
    * - DNL
      - 1.75 LSB (10-bit)
      - 0.18 LSB (8-bit, model)

@@ -196,11 +196,14 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
        every corner: 100 to 135 minutes of CI on two cores.
      - CI over its limit on a small machine
      - Both configurations run side by side. CPU minutes and a 2-core
-       estimate are recorded. The converter bench characterises only stage
+       run are recorded. The converter bench characterises only stage
        gains, offsets and thresholds, in parallel with its transistor run.
-       The model bench runs its five decks side by side in about three
+       The model bench runs its five decks side by side in about four
        minutes a corner, and its 16-sample sine now carries the tracking
        row, so the 38-sample tracking bench left CI for make crossings.
+       Even stages and the flash carry only the logic they use (198
+       transistors fewer), and the converter, start-up and the stage 1
+       sine bound their step at 5 ns (doc/notes.rst).
      - CI time in the README
    * - E2
      - A circuit fault patched into a cell that is drawn changes nothing

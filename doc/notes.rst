@@ -267,12 +267,35 @@ Run time of CI over its budget
      start-up gave the same settle_cycles with every reading within 0.3 mV
      (430 s to 350 s). The stage 1 sine of the model's characterisation
      (reltol 1e-4) at ss_cold moved its tracking figure from 0.2618 to
-     0.2624 mV rms and its delay by 0.6 ps, and ran about 10% faster; at
+     0.2624 mV rms and its delay by 0.6 ps, and at tt ran 8% faster; at
      reltol 2e-4 the figure moved by 5%, so the tolerance stays. The
      residue bench keeps 1 ns: at 5 ns its settling time read 27.6 instead
      of 30.4 ns, because the crossing is interpolated between points. The
      stepped decks of the characterisation keep 1 ns too: at 5 ns the
      stage 1 fit residual doubled (0.034 to 0.074 mV).
+
+   With both changes the CI run of commit 9496578 took 2082 s and 176 CPU
+   minutes on 8 cores, and 94 minutes held to two cores (README, Run time),
+   so only the aim of 30 minutes on 8 cores is still missed; it stands in
+   signoff/pending as ci_time_8_cores. Against the run of 284d826, the
+   figures that moved in their printed digits are: start-up at tt 7 cycles
+   instead of 8 (a reading near the 20 mV bound), the common-mode drift at
+   ss_cold 8.1 and 6.8 mV instead of 8.3 and 6.7 and the folded one at
+   ff_hot 8.8 instead of 8.7 mV, the tracking figure at tt 0.358 instead of
+   0.353 mV, SFDR 0.02 to 0.15 dB higher, the -Vref/2 and zero flash
+   thresholds up to 0.8 mV narrower (the flash slices load the latch
+   less), power 1.502 instead of 1.513 mW at ff_hot, and the residue error
+   at ss_cold (next note). SNDR moved by 0.004 dB at most.
+
+Residue error at ss_cold after the logic split
+   residue.stage1_error_pct at ss_cold read 0.104% instead of 0.083% after
+   the stage logic split, from the +0.49 V sample. Its residue moved by
+   6 uV, but the reference difference that the bench reads at the pins at
+   the end of that hold moved from 499.65 to 499.44 mV, and the row takes
+   the ideal residue from that reading. The charge that sets the residue
+   left the references earlier in the hold, so the row is sensitive to the
+   reference ripple at its reading instant at about 0.02% FS. Not
+   investigated further; the row is met with 0.146% to spare.
 
 Planted faults
 ==============

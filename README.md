@@ -103,7 +103,7 @@ where F is the number of flash bits set. The centre of code n lies at
 ## Results
 
 The figures below come from one run of `.ci/run` in a fresh clone (signoff
-run of signoff/lulpipe.toml and signoff/lulpipe_core.toml, commit 284d826,
+run of signoff/lulpipe.toml and signoff/lulpipe_core.toml, commit 9496578,
 2026-12-21), which ended with SIGNOFF PASS on both configurations. The
 corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff,
 1.89 V, 125 C). Every bench that holds core12 (converter, startup, residue,
@@ -122,12 +122,12 @@ real-number model parameterised from block runs at the same corner.
 | converter.recovery_error_codes, code after each over-range | 0 at tt, 1 elsewhere | core12 extracted | 0 | 0 | 0 |
 | converter.power_mw | 3.5 mW at tt | core12 extracted | 1.336 | | |
 | converter.model_error_codes, model against transistors on the ramp | 1 code | model and core12 extracted | 0 | 0 | 0 |
-| startup.settle_cycles, all three OTAs | 20 cycles | core12 extracted | 8 | 8 | 9 |
-| residue.stage1_error_pct | 0.25% FS | extracted | 0.075 | 0.083 | 0.101 |
+| startup.settle_cycles, all three OTAs | 20 cycles | core12 extracted | 7 | 8 | 9 |
+| residue.stage1_error_pct | 0.25% FS | extracted | 0.075 | 0.104 | 0.101 |
 | residue.stage1_settle_ns, to 0.25 mV | 40 ns (project) | extracted | 30.4 | 32.7 | 36.0 |
-| residue.cm_drift_folded_mv | 20 mV | extracted | 7.4 | 8.3 | 8.7 |
-| residue.cm_drift_telescopic_mv | 20 mV | extracted | 5.1 | 6.7 | 10.7 |
-| model.tracking_error_rms_mv, 1.84 MHz sine, 16 samples | 1.57 mV (project) | extracted | 0.35 | 0.26 | 0.65 |
+| residue.cm_drift_folded_mv | 20 mV | extracted | 7.4 | 8.1 | 8.8 |
+| residue.cm_drift_telescopic_mv | 20 mV | extracted | 5.1 | 6.8 | 10.7 |
+| model.tracking_error_rms_mv, 1.84 MHz sine, 16 samples | 1.57 mV (project) | extracted | 0.36 | 0.26 | 0.65 |
 | ota_ac.gain_folded_db | 64 dB min | extracted | 69.5 | 70.7 | 66.6 |
 | ota_ac.gain_telescopic_db | 64 dB min | extracted | 70.7 | 72.8 | 66.2 |
 | ota_ac.pm_folded_deg | 60 deg min | extracted | 83.0 | 86.8 | 82.6 |
@@ -141,7 +141,7 @@ real-number model parameterised from block runs at the same corner.
 | ota_ac.cm_pm_folded_core34_deg | 45 deg min (project) | schematic | 78.6 | 77.2 | 79.2 |
 | ota_ac.cm_pm_telescopic_core34_deg | 45 deg min (project) | schematic | 82.6 | 80.8 | 83.1 |
 | model.sndr_db, 1.838 MHz at -0.5 dBFS, 4096 points | 46 dB min (48 dB stretch) | model | 49.33 | 49.38 | 49.16 |
-| model.sfdr_db | 58 dB stretch | model | 69.6 | 68.7 | 65.3 |
+| model.sfdr_db | 58 dB stretch | model | 69.7 | 68.8 | 65.4 |
 | model.enob_bits | | model | 7.90 | 7.91 | 7.87 |
 | model.dnl_lsb, sine histogram | | model | 0.08 | 0.08 | 0.18 |
 | model.inl_lsb, sine histogram | | model | 0.16 | 0.12 | 0.24 |
@@ -184,8 +184,8 @@ limit of 60 mV either way (comparator.error_*_mv, schematic, same run).
 | +Vref/4 | -17.3 to 15.5 | -22.2 to 11.2 | -17.8 to 20.1 |
 | -Vref/4 | -18.4 to 18.6 | -13.7 to 23.6 | -26.8 to 22.5 |
 | +Vref/2 | -18.6 to 25.2 | -27.4 to 19.0 | -18.9 to 37.6 |
-| 0 | -17.4 to 19.4 | -16.7 to 19.0 | -24.5 to 28.1 |
-| -Vref/2 | -24.4 to 19.4 | -17.9 to 27.6 | -38.8 to 23.6 |
+| 0 | -17.5 to 19.4 | -16.7 to 18.9 | -24.7 to 28.0 |
+| -Vref/2 | -23.9 to 19.2 | -17.8 to 27.6 | -38.0 to 23.4 |
 
 The slowest decision at 1 mV of overdrive over those samples
 (comparator.decision_ns) is 1.22 ns at tt, 2.79 ns at ss_cold and 0.89 ns
@@ -206,36 +206,39 @@ transfer, the drawn core and the noise estimate.
 `signoff run --release` was tried on both configurations in a fresh clone
 of commit 284d826, and both ended with SIGNOFF PASS: every locked row is
 met, the four planted faults are caught, and no item that signoff judges
-stands in signoff/pending. The project's own recorded miss
-(mismatch_offset, see above) stays listed there, and no release has been
-cut.
+stands in signoff/pending. It was not repeated on commit 9496578, whose
+two CI runs above ended with SIGNOFF PASS on both configurations. The
+project's own rows (mismatch_offset, see above, and ci_time_8_cores, see
+Run time) stay listed there, and no release has been cut.
 
 ### Run time
 
-The CI run above took 2717 s of wall time on 8 cores and 238.3 minutes of
-CPU time (236.0 user, 2.3 system, from the shell's `times` at the end of
-.ci/run). Both configurations run side by side. Under that load the
-converter bench took 32 to 35 minutes a corner (its characterisation runs
-beside the transistor deck), start-up 10 to 11, the comparator 9 to 11 for
-30 samples, the model bench 7 to 8, residue 2.5 to 5, ota_ac 2.5 and the
-flow 5.5. The planted faults took 10 minutes after the rows, most of it
-the model fault, which reruns the model bench at every corner.
+The CI run above (commit 9496578, 8 cores, both configurations side by
+side) took 2082 s of wall time and 176.3 minutes of CPU time (174.5 user,
+1.9 system, from the shell's `times` at the end of .ci/run). Under that
+load the converter bench took 21.6 to 24.9 minutes a corner (its
+characterisation runs beside the transistor deck), start-up 6.2 to 7.0,
+the model bench 5.9 to 6.5, the comparator about 7 a corner for 30
+samples (0.2 to 0.7 minutes a sample), residue 2.0 to 3.3, ota_ac 1.8 to
+2.3 and the flow 5.2. The planted faults took 566 s after the rows, most
+of it the model fault, which reruns the model bench at every corner.
 
-A second run of `.ci/run`, in a fresh clone of the same commit held to
-two cores by `taskset -c 0,1`, started at 06:27. It had finished every
-bench after about 105 minutes and was still running the planted faults
-after 115 minutes, when this was written, so CI on a machine of 2 cores
-takes about 120 minutes or more, and does not end well inside its 120
-minutes as the plan asks.
-For its first 54 minutes the other six cores ran `signoff run --release`,
-which shares memory and caches with it. The plan's budget of 190 CPU
-minutes and 30 minutes on 8 cores is missed too, and the miss stands in
-signoff/pending as ci_time. The converter bench is the largest part (three
-corners of about 26 minutes each on an idle core). A step bound of 5 ns
-instead of 1 ns gave the same 80 codes and the same power to four digits
-at tt in 21 minutes, where a run with a 2 ns bound beside it took 23.5
-minutes (no 1 ns run was made beside them). It is the first saving to
-try, and the model fault's rerun of the model bench is the second.
+A second run of `.ci/run` in a fresh clone of the same commit, held to two
+cores by `taskset -c 0,1` with no other simulation on the machine, ended with
+SIGNOFF PASS on both configurations after 5631 s (94 minutes) of wall
+time and 184.4 minutes of CPU time: the rows took 4640 s and the faults
+975 s. A machine of 2 cores therefore ends CI 26 minutes inside its 120,
+and inside the plan's line of 100 minutes.
+
+Against the plan's budget of 190 CPU minutes, about 30 minutes on 8 cores
+and under 100 on 2, the CPU time and the 2-core time are met and the
+8-core time is 35 minutes. That one converter corner (22 to 25 minutes
+under load) followed by the model fault sets the 8-core time; splitting
+the converter deck across cores would shorten it only by adding warm-up
+cycles, and so CPU time, to the 2-core run, which is the harder bound. It
+stands in signoff/pending as ci_time_8_cores. The savings that brought CI
+here from 45 minutes and 238 CPU minutes (commit 284d826) are in
+doc/notes.rst: the stage logic split and the 5 ns step bound.
 
 ## Commands
 
