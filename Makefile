@@ -97,12 +97,16 @@ crossings: rtl layout
 	  --out build/crossings/converter | tee build/crossings/converter.log
 
 # Whole converter at tt over ten fixed seeds, every device's mismatch on.
+# A converter sample holds about 1.3 GB and starts three characterisation
+# decks beside it; ten at once ran out of 24 GB, so four run at a time.
+MISMATCH_JOBS ?= 4
 mismatch: rtl layout
 	@mkdir -p build/mismatch
-	-$(SIGNOFF) sim sweeps/mismatch.toml converter --corner tt --samples 10 -j $(JOBS) \
+	-$(SIGNOFF) sim sweeps/mismatch.toml converter --corner tt --samples 10 -j $(MISMATCH_JOBS) \
 	  --out build/mismatch/run | tee build/mismatch/run.log
 	@for run in build/mismatch/run/spec/converter/tt_sample_*; do \
-	  echo "$$(basename $$run): $$(grep -E '^(offset_codes|ramp_error_codes|ramp_error_after_offset_codes|order_error_codes|overrange_error_codes|recovery_error_codes) = ' $$run/run.log | tr '\n' ' ')"; \
+	  figures="$$(grep -E '^(offset_codes|ramp_error_codes|ramp_error_after_offset_codes|order_error_codes|overrange_error_codes|recovery_error_codes|power_mw) = ' $$run/command.log | tr '\n' ' ')"; \
+	  echo "$$(basename $$run): $${figures:-NO FIGURES: $$(tail -n 1 $$run/command.log)}"; \
 	done | sort -V | tee build/mismatch/seeds.log
 
 # --------------------------------------------------------------- plots

@@ -6,9 +6,10 @@ These runs are kept outside CI because of their length. Their
 configurations are sweeps/crossings.toml and sweeps/mismatch.toml, which
 include the sign-off configuration, so every bench, cell and limit is the
 one that CI uses. Each record below names the command, the commit and the
-date of its run, and lists every miss. Every record here predates the 20%
-rise of the OTA currents (doc/notes.rst, stage 1 settling at 125 C), and
-neither sweep has been run again since.
+date of its run, and lists every miss. The crossings record and the two
+older mismatch records predate the 20% rise of the OTA currents
+(doc/notes.rst, stage 1 settling at 125 C) and the stage logic split; of
+the crossings only the residue bench has been run again since (1.1).
 
 1. Corner crossings
 ===================
@@ -52,9 +53,9 @@ The short benches ran on commit 044c6b8 with the extracted core12, on
 startup --samples 0`` and ``signoff sim sweeps/crossings.toml comparator
 --samples 10`` at the four corners, and the converter as ``signoff sim
 sweeps/crossings.toml converter --corner ff_hot_low``. The table below
-gives the figures against the rows of CI. Every row holds at every
-crossing except stage1_settle, which misses at the three hot corners and
-is listed in signoff/pending.
+gives the figures against the rows of CI. Every row held at every
+crossing except stage1_settle, which missed at the three hot corners; the
+residue bench after the rise of the OTA currents (1.1) meets it there.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +150,40 @@ The whole converter at ff_hot_low gave every ramp code, every scrambled
 code and both over-range samples and their followers exactly, and
 1.12 mW.
 
+1.1 Residue at the crossings after the rise of the OTA currents
+---------------------------------------------------------------
+
+The residue bench alone ran again at the four crossings on commit 9496578
+on 2026-12-21, after the 20% rise of the OTA currents and the stage logic
+split, as ``signoff sim sweeps/crossings.toml residue --corner
+ss_hot,ff_hot_low,ss_rc_low,ff_rc_high --samples 0``. Every residue row
+now holds at every crossing; the settling row at ss_hot holds with only
+0.1 ns to spare. The other benches of the table above were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row limit)
+     - ss_hot
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - Stage 1 residue error (0.25 % FS max)
+     - 0.113
+     - 0.121
+     - 0.060
+     - 0.098
+   * - Stage 1 settling to 0.25 mV (40 ns max)
+     - 39.9
+     - 36.7
+     - 29.0
+     - 37.9
+   * - CM drift, folded / telescopic (20 mV max)
+     - 9.7 / 9.3
+     - 10.0 / 10.3
+     - 9.3 / 6.8
+     - 8.6 / 9.1
+
 2. Converter under mismatch
 ===========================
 
@@ -158,8 +193,123 @@ every device's mismatch on, as ``signoff sim sweeps/mismatch.toml converter
 code over the 64 ramp samples, and the error after offset removal
 subtracts that offset rounded to a whole code.
 
-2.1 Extracted core12
---------------------
+2.1 Extracted core12, after the logic split
+-------------------------------------------
+
+This run was made on commit 9496578 on 2026-12-21 (`make mismatch`, ten
+seeds run together), with core12 from its extraction, after the 20% rise
+of the OTA currents and the stage logic split. Three of the ten
+transistor decks (seeds 1, 5 and 7) were killed when the machine ran out
+of its 24 GB; each was run again by hand in its own run folder, with the
+same deck and the same header, and so the same seed. The make target now
+runs four samples at a time and prints NO FIGURES for a sample whose run
+failed. The table below lists every seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Offset (codes)
+     - Ramp error (codes)
+     - Ramp error after offset (codes)
+     - Scrambled codes error (codes)
+     - Over-range error (codes)
+     - Error after over-range (codes)
+     - Power (mW)
+   * - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1.273
+   * - 2
+     - 0.22
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1.292
+   * - 3
+     - 1.23
+     - 2
+     - 1
+     - 2
+     - 0
+     - 2
+     - 1.321
+   * - 4
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.277
+   * - 5
+     - 2.97
+     - 3
+     - 2
+     - 3
+     - 0
+     - 3
+     - 1.315
+   * - 6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.355
+   * - 7
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.337
+   * - 8
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.371
+   * - 9
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.312
+   * - 10
+     - -1
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1.326
+
+Every over-range sample clips correctly. Five of the ten seeds miss the
+exact-code rows that hold at tt without mismatch; seed 3 moves codes by
+two and seed 5 by three, beyond the one code that the corner rows allow.
+The offset spreads over -1 to +3.0 codes: the shared OTA is never idle, so
+its offset is not cancelled (design review R7). After removing the offset,
+seeds 2 and 3 keep one code wrong and seed 5 two. Power spreads over 1.273
+to 1.371 mW against 1.336 mW without mismatch. The specification has no
+row for the converter under mismatch; these misses are listed in
+signoff/pending, and a start-up offset calibration is the candidate
+remedy.
+
+2.2 Extracted core12, before the rise of the OTA currents
+---------------------------------------------------------
 
 This run was made on commit b6c5a4b on 2026-12-21, with core12 from its
 extraction. The table below lists every seed.
@@ -265,9 +415,10 @@ offset is not cancelled. After removing the offset, four seeds (3, 4, 5
 and 10) still have one code wrong on the ramp, so mismatch also moves
 individual transitions by up to a code. A start-up offset calibration is
 the candidate remedy. The specification has no row for the converter
-under mismatch, and these misses are listed in signoff/pending.
+under mismatch; signoff/pending listed these misses until the run of
+2.1 took their place.
 
-2.2 Schematic core12
+2.3 Schematic core12
 --------------------
 
 An earlier run on commit eabaea5 on 2026-12-20, before core12 had its

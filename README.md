@@ -194,9 +194,11 @@ at ff_hot, against the 5 ns of the budget.
 Outside CI, `make crossings` ran the short benches at four more corners
 and the whole converter at ff, 1.71 V, 125 C, and `make mismatch` ran the
 converter over ten seeds. doc/sweeps.rst records both with every miss.
-Both records predate the 20% rise of the OTA currents (doc/notes.rst) and
-have not been run again since. The mismatch record stands in
-signoff/pending: six of the ten seeds move ramp codes, two of them by two
+The crossings record predates the 20% rise of the OTA currents
+(doc/notes.rst) and the stage logic split; of it only the residue bench
+was run again on commit 9496578, and every residue row holds at the four
+crossings, stage 1 settling at ss_hot with 0.1 ns to spare. The mismatch record (commit 9496578) stands in signoff/pending:
+five of the ten seeds move ramp codes, seed 3 by two and seed 5 by three
 codes, because the OTA offset is not cancelled.
 
 doc/datasheet.rst gives the converter as a datasheet, with the spectrum,
