@@ -232,9 +232,14 @@ time and 184.4 minutes of CPU time: the rows took 4640 s and the faults
 975 s. A machine of 2 cores therefore ends CI 26 minutes inside its 120,
 and inside the plan's line of 100 minutes.
 
+A third run, in a fresh clone of commit 084245c (which changes only
+documents, plots, signoff/pending and the mismatch recipe of the Makefile
+after 9496578), ended with SIGNOFF PASS on both configurations and the
+same row figures after 1904 s on 8 cores and 174.5 minutes of CPU time.
+
 Against the plan's budget of 190 CPU minutes, about 30 minutes on 8 cores
 and under 100 on 2, the CPU time and the 2-core time are met and the
-8-core time is 35 minutes. That one converter corner (22 to 25 minutes
+8-core time is 32 to 35 minutes. One converter corner (22 to 25 minutes
 under load) followed by the model fault sets the 8-core time; splitting
 the converter deck across cores would shorten it only by adding warm-up
 cycles, and so CPU time, to the 2-core run, which is the harder bound. It
