@@ -49,11 +49,11 @@ rinn5     inn5_src   inn5       50
 
 * ------------------------------------------------------- comparators
 * stage thresholds +Vref/4 and -Vref/4, flash thresholds +Vref/2, 0, -Vref/2
-xcmp1     inp1 inn1 vrefp vrefn latch outp1 outn1 vdd 0 comparator ratio=0.25
-xcmp2     inp2 inn2 vrefn vrefp latch outp2 outn2 vdd 0 comparator ratio=0.25
-xcmp3     inp3 inn3 vrefp vrefn latch outp3 outn3 vdd 0 comparator ratio=0.5
-xcmp4     inp4 inn4 vcm   vcm   latch outp4 outn4 vdd 0 comparator ratio=0.5
-xcmp5     inp5 inn5 vrefn vrefp latch outp5 outn5 vdd 0 comparator ratio=0.5
+xcmp1     inp1 inn1 vrefp vrefn latch outp1 outn1 vdd 0 comparator
+xcmp2     inp2 inn2 vrefn vrefp latch outp2 outn2 vdd 0 comparator
+xcmp3     inp3 inn3 vrefp vrefn latch outp3 outn3 vdd 0 comparator_flash
+xcmp4     inp4 inn4 vcm   vcm   latch outp4 outn4 vdd 0 comparator_flash
+xcmp5     inp5 inn5 vrefn vrefp latch outp5 outn5 vdd 0 comparator_flash
 
 * ------------------------------------------------------- stage logic loads
 xlogic1   outp1 outn1 phi1l t1 dec1 phi1e phi2e rp1 rpb1 rn1 rnb1 vdd 0 stage_logic

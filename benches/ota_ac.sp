@@ -17,7 +17,8 @@ lulpipe ota_ac: gain and loop phase margins of OTA 1 and OTA 2
 * hold network of a stage pair, next odd stage as the load
 * ==========================================================================
 * The feedback side of each Cf switch (fb1, fb2) is a port, so the loop can
-* be broken there. scale_odd is 2 for stage 1 and 1 for stages 3 and 5.
+* be broken there. scale_odd is the number of odd-stage switch slices: 2 for
+* stage 1, 1 for stages 3 and 5.
 .subckt holdnet vinp vinn outp outn fb1p fb1n fb2p fb2n
 + sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + vcmi_p vcmi_n vrefp vrefn next_out
@@ -36,24 +37,24 @@ xbtop vcmi_n gtop2 phi1e phi1e_b vdd vss bootstrap
 * odd stage, decision D = 0
 xsw1 vinp vinn fb1p fb1n sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1
 + vcmi_p vrefp vrefn gin1p gin1n g1p g1n phi2e
-+ phi1l phi1l_b vss vdd vss vdd phi1l phi1l_b vdd vss mdac_switches scale={scale_odd}
++ phi1l phi1l_b vss vdd vss vdd phi1l phi1l_b vdd vss mdac_switches m={scale_odd}
 
 * even stage, decision D = 0
 xsw2 outp outn fb2p fb2n sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + vcmi_n vrefp vrefn g1p g1n gnp gnn gtop2
-+ phi2l phi2l_b vss vdd vss vdd phi2l phi2l_b vdd vss mdac_switches scale=1
-xcmp3 outp outn vrefn vrefp latch c3p c3n vdd vss comparator ratio=0.25
-xcmp4 outp outn vrefp vrefn latch c4p c4n vdd vss comparator ratio=0.25
++ phi2l phi2l_b vss vdd vss vdd phi2l phi2l_b vdd vss mdac_switches
+xcmp3 outp outn vrefn vrefp latch c3p c3n vdd vss comparator
+xcmp4 outp outn vrefp vrefn latch c4p c4n vdd vss comparator
 
 * next odd stage, one slice
 * Its Cf switch is a plain gate to a stand-in for the next OTA output, which
 * only gives its plates a level while PHI1 is high.
 xswx outp outn next_out next_out sp_next sn_next bx1p bx2p bxfp bx1n bx2n bxfn
 + vcmi_p vrefp vrefn gnp gnn phi1l phi1l phi2e
-+ phi1l phi1l_b vss vdd vss vdd phi1l phi1l_b vdd vss mdac_switches scale=1
++ phi1l phi1l_b vss vdd vss vdd phi1l phi1l_b vdd vss mdac_switches
 xcapx sp_next sn_next bx1p bx2p bxfp bx1n bx2n bxfn mdac_caps
-xcmp5 outp outn vrefn vrefp latch c5p c5n vdd vss comparator ratio=0.25
-xcmp6 outp outn vrefp vrefn latch c6p c6n vdd vss comparator ratio=0.25
+xcmp5 outp outn vrefn vrefp latch c5p c5n vdd vss comparator
+xcmp6 outp outn vrefp vrefn latch c6p c6n vdd vss comparator
 
 * next-stage array wire loads, as core34 carries them
 cwbx1p bx1p    0 3.6f

@@ -2,16 +2,15 @@
 * bootstrap.spice: gate booster for NMOS signal switches
 * ==========================================================================
 
-.subckt bootstrap src gate ph ph_b vdd vss params: wload=4
-* wload is the total width in um of the switches on gate
-.param wpass = {max(0.5, 0.25*wload)}
-.param lcb   = {max(2, 1.25*wload)}
+.subckt bootstrap src gate ph ph_b vdd vss
+* Every instance drives 4 um of switch width: stage 1's input slices, or one
+* Cf switch and the next stage's sampling slice.
 
 * boost capacitor
 * Bottom plate on bot, the driven node, so its parasitic does not divide the
 * boost. About four times the load on gate, which leaves the gate near
 * 0.8 VDD above src.
-xcb   top bot sky130_fd_pr__cap_mim_m3_1 w=10 l={lcb}
+xcb   top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=5
 
 * recharge while ph is low
 * Gate tied to the boosted gate, so it turns off as the gate rises and never
@@ -20,8 +19,8 @@ xmch  vdd  gate top  top  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmbot bot  ph_b vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost path while ph is high
-xmpass gate ngate top top  sky130_fd_pr__pfet_01v8 w={wpass} l=0.15 ad={0.29*wpass} as={0.29*wpass} pd={2*wpass+0.58} ps={2*wpass+0.58}
-xmsrc  bot  gate  src vss  sky130_fd_pr__nfet_01v8 w={wpass} l=0.15 ad={0.29*wpass} as={0.29*wpass} pd={2*wpass+0.58} ps={2*wpass+0.58}
+xmpass gate ngate top top  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsrc  bot  gate  src vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass-device gate
 * ngate follows bot while ph is high, so the pass PMOS sees only the boost
@@ -39,7 +38,7 @@ xmoff  mid  ph_b vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * --------------------------------------------------------- wire loads
 * MIM bottom plate to substrate, about 0.06 fF/um2 of plate plus fringe.
 * top carries the n-well of both PMOS as well as its wire.
-cwbot   bot   0 {0.8e-15*wload}
+cwbot   bot   0 3.2f
 cwtop   top   0 4f
 cwgate  gate  0 4f
 cwngate ngate 0 1f

@@ -1,10 +1,9 @@
 * ==========================================================================
-* comparator.spice: Lewis-Gray dynamic comparator with triode inputs
+* comparator.spice: stage comparator, threshold Vref/4
 * ==========================================================================
-* ratio must be a multiple of 0.25, because it also sets the finger count
-* of the reference devices.
+* W2/W1 = 0.25: one reference finger against four input fingers.
 
-.subckt comparator inp inn refp refn latch outp outn vdd vss params: ratio=0.25
+.subckt comparator inp inn refp refn latch outp outn vdd vss
 
 * ------------------------------------------------------------- input network
 * All four devices use 1 um fingers, so narrow-width effects cancel in
@@ -12,11 +11,9 @@
 * across corners, because the device at VREFN runs only 0.1 V over Vth at
 * ss, -40 C and conducts less than its share.
 xinp    tailn    inp      vss      vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ input sigma 3 mV
-xrefn   tailn    refn     vss      vss  sky130_fd_pr__nfet_01v8  w={4.28*ratio}  l=0.5  nf={4*ratio}
-+ ad={1.2412*ratio}  as={1.2412*ratio}  pd={8.56*ratio+0.58}  ps={8.56*ratio+0.58}
+xrefn   tailn    refn     vss      vss  sky130_fd_pr__nfet_01v8  w=1.07  l=0.5  nf=1  ad=0.3103  as=0.3103  pd=2.72  ps=2.72
 xinn    tailp    inn      vss      vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=4  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xrefp   tailp    refp     vss      vss  sky130_fd_pr__nfet_01v8  w={4.28*ratio}  l=0.5  nf={4*ratio}
-+ ad={1.2412*ratio}  as={1.2412*ratio}  pd={8.56*ratio+0.58}  ps={8.56*ratio+0.58}
+xrefp   tailp    refp     vss      vss  sky130_fd_pr__nfet_01v8  w=1.07  l=0.5  nf=1  ad=0.3103  as=0.3103  pd=2.72  ps=2.72
 
 * ------------------------------------------------------------- strobe buffer
 * A local buffer gives the switches the same sharp edge whatever the

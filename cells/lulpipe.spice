@@ -43,9 +43,9 @@ xpair3 out2p out2n gin5p gin5n out3p out3n gin7p gin7n
 
 * ------------------------------------------------------ 2-bit flash
 * Latched at the end of the stage 6 hold, with the odd stages.
-xfl1 out3p out3n vrefn vrefp latch_odd f1p f1n vdd vss comparator ratio=0.5
-xfl2 out3p out3n vcm vcm latch_odd f2p f2n vdd vss comparator ratio=0.5
-xfl3 out3p out3n vrefp vrefn latch_odd f3p f3n vdd vss comparator ratio=0.5
+xfl1 out3p out3n vrefn vrefp latch_odd f1p f1n vdd vss comparator_flash
+xfl2 out3p out3n vcm vcm latch_odd f2p f2n vdd vss comparator_flash
+xfl3 out3p out3n vrefp vrefn latch_odd f3p f3n vdd vss comparator_flash
 xfll1 f1p f1n ft1 dec12 phi1e phi2e vdd vss flash_logic
 xfll2 f2p f2n ft2 dec13 phi1e phi2e vdd vss flash_logic
 xfll3 f3p f3n ft3 dec14 phi1e phi2e vdd vss flash_logic

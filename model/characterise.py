@@ -209,7 +209,7 @@ def sampling_noise_deck():
         "voutn outn 0 1.0",
         "* track: input and top-plate switches on, feedback and references off",
         "xsw1 vinp vinn outp outn sp sn b1p b2p bfp b1n b2n bfn vcmi vrefp vrefn"
-        " gs gs 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 mdac_switches scale=2",
+        " gs gs 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 mdac_switches m=2",
         "xcapa sp sn b1p b2p bfp b1n b2n bfn mdac_caps",
         "xcapb sp sn b1p b2p bfp b1n b2n bfn mdac_caps",
         "* sampled charge over the whole array, as a voltage",
