@@ -182,11 +182,13 @@ cwoutn_34 outn_34 0 8f
 * A series source (+ on the feedback side) and a shunt current into that
 * side give the loop gain by double injection. The differential loop is
 * broken at the Cf switch of the stage in hold, the common-mode loop at
-* the CMFB output.
-vbrk1p_12 fb1p_12    outp_12     dc 0 ac 0
-vbrk1n_12 fb1n_12    outn_12     dc 0 ac 0
-vbrk2p_12 fb2p_12    outp_12     dc 0 ac 0
-vbrk2n_12 fb2n_12    outn_12     dc 0 ac 0
+* the CMFB output. In the transient, the series sources also step the
+* differential loop by 5 mV in the second hold of each phase (115 ns and
+* 165 ns), and return to zero once that hold has ended.
+vbrk1p_12 fb1p_12    outp_12     dc 0 ac 0 pulse(0  2.5m 115n 0.2n 0.2n 35n 1)
+vbrk1n_12 fb1n_12    outn_12     dc 0 ac 0 pulse(0 -2.5m 115n 0.2n 0.2n 35n 1)
+vbrk2p_12 fb2p_12    outp_12     dc 0 ac 0 pulse(0  2.5m 165n 0.2n 0.2n 35n 1)
+vbrk2n_12 fb2n_12    outn_12     dc 0 ac 0 pulse(0 -2.5m 165n 0.2n 0.2n 35n 1)
 vbrkcm_12 cmfb_in_12 cmfb_out_12 dc 0 ac 0
 ibrk1p_12 0          fb1p_12     dc 0 ac 0
 ibrk1n_12 0          fb1n_12     dc 0 ac 0
@@ -194,10 +196,10 @@ ibrk2p_12 0          fb2p_12     dc 0 ac 0
 ibrk2n_12 0          fb2n_12     dc 0 ac 0
 ibrkcm_12 0          cmfb_in_12  dc 0 ac 0
 
-vbrk1p_34 fb1p_34    outp_34     dc 0 ac 0
-vbrk1n_34 fb1n_34    outn_34     dc 0 ac 0
-vbrk2p_34 fb2p_34    outp_34     dc 0 ac 0
-vbrk2n_34 fb2n_34    outn_34     dc 0 ac 0
+vbrk1p_34 fb1p_34    outp_34     dc 0 ac 0 pulse(0  2.5m 115n 0.2n 0.2n 35n 1)
+vbrk1n_34 fb1n_34    outn_34     dc 0 ac 0 pulse(0 -2.5m 115n 0.2n 0.2n 35n 1)
+vbrk2p_34 fb2p_34    outp_34     dc 0 ac 0 pulse(0  2.5m 165n 0.2n 0.2n 35n 1)
+vbrk2n_34 fb2n_34    outn_34     dc 0 ac 0 pulse(0 -2.5m 165n 0.2n 0.2n 35n 1)
 vbrkcm_34 cmfb_in_34 cmfb_out_34 dc 0 ac 0
 ibrk1p_34 0          fb1p_34     dc 0 ac 0
 ibrk1n_34 0          fb1n_34     dc 0 ac 0
@@ -277,6 +279,49 @@ if length(time) < 2989
   quit 1
 end
 
+* ------------------------------------------------ closed-loop steps
+* Overshoot of the 5 mV differential step, and the least phase margin
+* that a two-pole loop with that overshoot has. An overshoot under 0.01 %
+* reads as 75 deg, the margin at 0.01 %. Samples are 0.1 ns apart.
+foreach core $cores
+  if $core = 12
+    set tag = ""
+  else
+    set tag = "_core34"
+  end
+  let vd = v(outp_{$core})-v(outn_{$core})
+  foreach stage 1 2
+    if $stage = 1
+      set hold = folded
+      let first = 1150
+      let last = 1485
+    else
+      set hold = telescopic
+      let first = 1650
+      let last = 1985
+    end
+    let before = vd[first-1]
+    let after = vd[last]
+    let swing = after-before
+    let segment = vd[first,last]
+    if abs(swing) < 0.004
+      echo "ERROR: the $hold step of core{$core} moved the output by $&swing V"
+      quit 1
+    end
+    if swing > 0
+      let excess = (vecmax(segment)-after)/swing
+    else
+      let excess = (after-vecmin(segment))/(-swing)
+    end
+    let overshoot = 100*excess
+    let peak = max(excess, 1e-4)
+    let zeta = -ln(peak)/sqrt(pi^2+ln(peak)^2)
+    let margin = atan(2*zeta/sqrt(sqrt(1+4*zeta^4)-2*zeta^2))*180/pi
+    echo "step_overshoot_{$hold}{$tag}_pct = $&overshoot"
+    echo "step_pm_min_{$hold}{$tag}_deg = $&margin"
+  end
+end
+
 foreach core $cores
   foreach node $ties
     let level1_{$node}_{$core} = v(xtie_{$node}_{$core}.m)[2488]
@@ -324,9 +369,10 @@ foreach stage 1 2
     end
   end
 
-  * The differential and common-mode injections of a core share a run,
-  * because in the symmetric circuit each readout (an output difference or
-  * the CMFB node) cancels the other loop's signal.
+  * The differential and common-mode injections run apart. Sharing a run
+  * relies on exact symmetry, and on the extracted core the common-mode
+  * signal leaked into the summing-node difference, which halved the
+  * feedback factor below 1 MHz and put the loop gain 18 dB low there.
   foreach core $cores
     if $core = 12
       set tag = ""
@@ -334,31 +380,28 @@ foreach stage 1 2
       set tag = "_core34"
     end
 
-    * voltage injection
+    * differential loop, voltage injection
     alter vbrk{$stage}p_{$core} ac = 0.5
     alter vbrk{$stage}n_{$core} ac = 0.5
     alter vbrk{$stage}n_{$core} acphase = 180
-    alter vbrkcm_{$core} ac = 1
     ac dec 20 1k 3g
-    set voltage_run = $curplot
+    set dm_run = $curplot
     let tv_dm = -(v(outp_{$core})-v(outn_{$core}))/(v(fb{$stage}p_{$core})-v(fb{$stage}n_{$core}))
-    let tv_cm = -v(cmfb_out_{$core})/v(cmfb_in_{$core})
     let gain_ota = db((v(outp_{$core})-v(outn_{$core}))/(v(sn{$stage}_{$core})-v(sp{$stage}_{$core})))
     let gain = -999
     meas ac gain find gain_ota at=1e3
     alter vbrk{$stage}p_{$core} ac = 0
     alter vbrk{$stage}n_{$core} ac = 0
-    alter vbrkcm_{$core} ac = 0
 
-    * current injection
+    * differential loop, current injection
     alter ibrk{$stage}p_{$core} ac = 0.5
     alter ibrk{$stage}n_{$core} ac = 0.5
     alter ibrk{$stage}n_{$core} acphase = 180
-    alter ibrkcm_{$core} ac = 1
     ac dec 20 1k 3g
+    set loop_run = $curplot
     let iy = i(vbrk{$stage}p_{$core})-i(vbrk{$stage}n_{$core})
     let ti = iy/(1-iy)
-    let tv = {$voltage_run}.tv_dm
+    let tv = {$dm_run}.tv_dm
     let loop = (tv*ti-1)/(tv+ti+2)
     let loop_db = db(loop)
     let loop_deg = 180+cph(loop)*180/pi
@@ -366,20 +409,30 @@ foreach stage 1 2
     meas ac pm find loop_deg when loop_db=0
     * loop gain curve for the datasheet plot
     wrdata loop_{$hold}_{$core}.txt loop_db loop_deg
+    alter ibrk{$stage}p_{$core} ac = 0
+    alter ibrk{$stage}n_{$core} ac = 0
+
+    * common-mode loop, voltage then current injection
+    alter vbrkcm_{$core} ac = 1
+    ac dec 20 1k 3g
+    set cm_run = $curplot
+    let tv_cm = -v(cmfb_out_{$core})/v(cmfb_in_{$core})
+    alter vbrkcm_{$core} ac = 0
+    alter ibrkcm_{$core} ac = 1
+    ac dec 20 1k 3g
     let iy = i(vbrkcm_{$core})
     let ti = iy/(1-iy)
-    let tv = {$voltage_run}.tv_cm
+    let tv = {$cm_run}.tv_cm
     let loop = (tv*ti-1)/(tv+ti+2)
     let loop_db = db(loop)
     let loop_deg = 180+cph(loop)*180/pi
     let cm_pm = -999
     meas ac cm_pm find loop_deg when loop_db=0
-    alter ibrk{$stage}p_{$core} ac = 0
-    alter ibrk{$stage}n_{$core} ac = 0
     alter ibrkcm_{$core} ac = 0
 
     * figures
-    let gain = {$voltage_run}.gain
+    let gain = {$dm_run}.gain
+    let pm = {$loop_run}.pm
     if gain = -999
       echo "ERROR: gain_{$hold}{$tag}_db was not measured"
       set missing = 1
