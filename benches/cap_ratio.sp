@@ -89,16 +89,36 @@ let cf_p1 = abs(imag(i(vsp1)))
 let cf_n1 = abs(imag(i(vsn1)))
 let cf_p2 = abs(imag(i(vsp2)))
 let cf_n2 = abs(imag(i(vsn2)))
+set cfplot = $curplot
+
+* whole summing node, every other net at AC ground
+alter vbfp1 ac = 0
+alter vbfn1 ac = 0
+alter vbfp2 ac = 0
+alter vbfn2 ac = 0
+alter vsp1 ac = 1
+alter vsn1 ac = 1
+alter vsp2 ac = 1
+alter vsn2 ac = 1
+ac lin 1 1meg 1meg
+let sum_p1 = abs(imag(i(vsp1)))
+let sum_n1 = abs(imag(i(vsn1)))
+let sum_p2 = abs(imag(i(vsp2)))
+let sum_n2 = abs(imag(i(vsn2)))
 
 let fF = 1e15 / (2 * pi * 1e6)
 let cs_p1 = {$csplot}.cs_p1 * fF
 let cs_n1 = {$csplot}.cs_n1 * fF
 let cs_p2 = {$csplot}.cs_p2 * fF
 let cs_n2 = {$csplot}.cs_n2 * fF
-let cf_p1 = cf_p1 * fF
-let cf_n1 = cf_n1 * fF
-let cf_p2 = cf_p2 * fF
-let cf_n2 = cf_n2 * fF
+let cf_p1 = {$cfplot}.cf_p1 * fF
+let cf_n1 = {$cfplot}.cf_n1 * fF
+let cf_p2 = {$cfplot}.cf_p2 * fF
+let cf_n2 = {$cfplot}.cf_n2 * fF
+let sum_p1 = sum_p1 * fF
+let sum_n1 = sum_n1 * fF
+let sum_p2 = sum_p2 * fF
+let sum_n2 = sum_n2 * fF
 echo "stage 1 Cs $&cs_p1 $&cs_n1 fF, Cf $&cf_p1 $&cf_n1 fF"
 echo "stage 2 Cs $&cs_p2 $&cs_n2 fF, Cf $&cf_p2 $&cf_n2 fF"
 
@@ -120,5 +140,18 @@ let stage1_ratio_error_pct = e1 * 100
 let stage2_ratio_error_pct = e2 * 100
 echo "stage1_ratio_error_pct = $&stage1_ratio_error_pct"
 echo "stage2_ratio_error_pct = $&stage2_ratio_error_pct"
+
+* Summing-node capacitance besides Cs and Cf: the wiring of the extraction
+* and the gate of the input pair, here with the OTA held off.
+let extra_p1 = sum_p1 - cs_p1 - cf_p1
+let extra_n1 = sum_n1 - cs_n1 - cf_n1
+let extra_p2 = sum_p2 - cs_p2 - cf_p2
+let extra_n2 = sum_n2 - cs_n2 - cf_n2
+echo "stage 1 summing node $&sum_p1 $&sum_n1 fF, besides Cs and Cf $&extra_p1 $&extra_n1 fF"
+echo "stage 2 summing node $&sum_p2 $&sum_n2 fF, besides Cs and Cf $&extra_p2 $&extra_n2 fF"
+let stage1_sum_extra_ff = max(extra_p1, extra_n1)
+let stage2_sum_extra_ff = max(extra_p2, extra_n2)
+echo "stage1_sum_extra_ff = $&stage1_sum_extra_ff"
+echo "stage2_sum_extra_ff = $&stage2_sum_extra_ff"
 .endc
 .end

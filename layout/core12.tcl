@@ -27,15 +27,15 @@ set steering {
     {mos msfp  nfet 4   0.15 1 steer   stp   xp    vss}
     {mos mstp2 nfet 4   0.15 1 steer_b stp   tailn vss}
     {mos mxp   nfet 1   0.15 1 steer_b xp    tailn vss}
-    {mos mntp  nfet 6.5 0.8  4 vbnt    ctp   outp  vss}
     {mos motp  nfet 4   0.15 1 steer_b d2b   ctp   vss}
+    {mos mntp  nfet 6.5 0.8  4 vbnt    ctp   outp  vss}
     {mos m2a0  nfet 5   0.5  2 sn2     tailn d2a   vss}
     {mos m2b0  nfet 5   0.5  2 sp2     tailn d2b   vss}
     {window}
     {mos m2b1  nfet 5   0.5  2 sp2     tailn d2b   vss}
     {mos m2a1  nfet 5   0.5  2 sn2     tailn d2a   vss}
-    {mos motn  nfet 4   0.15 1 steer_b d2a   ctn   vss}
     {mos mntn  nfet 6.5 0.8  4 vbnt    ctn   outn  vss}
+    {mos motn  nfet 4   0.15 1 steer_b d2a   ctn   vss}
     {mos mxn   nfet 1   0.15 1 steer_b xn    tailn vss}
     {mos mstn2 nfet 4   0.15 1 steer_b stn   tailn vss}
     {mos msfn  nfet 4   0.15 1 steer   stn   xn    vss}
@@ -270,11 +270,13 @@ dict for {key xs} $busx {
 }
 
 # vss lines on metal4 in the column gaps keep each top plate from the
-# bottom-plate strip of the next column. They end on the top dummy bar.
+# bottom-plate strip of the next column. They end on the top dummy bar,
+# and stop at the shields, so none crosses the summing tracks.
 for {set column 0} {$column < 13} {incr column} {
     set x [expr {([unitx $column] + $unitw + [unitx [expr {$column + 1}]]) / 2.0}]
     foreach offset [expr {$column == 6 ? {-2.5 2.5} : 0.0}] {
-        vwire metal4 [expr {$x + $offset}] [unity 1] [unitcy 3] 0.2
+        vwire metal4 [expr {$x + $offset}] [unity 1] [lindex $shields 0] 0.2
+        vwire metal4 [expr {$x + $offset}] [lindex $shields 1] [unitcy 3] 0.2
         foreach yline $shields {via3 [expr {$x + $offset}] $yline}
     }
 }
@@ -291,6 +293,7 @@ foreach column {0 13} {
     set mirror [side $column]
     set cx     [unitcx $column]
     vwire metal4 [expr {$cx - $mirror * 0.73}] [unitcy 0] [unitcy 3] 0.5
+    foreach yline $shields {via3 [expr {$cx - $mirror * 0.73}] $yline}
     foreach row {1 2} {
         hwire metal4 [expr {$cx - $mirror * 2.5}] [expr {$cx + $mirror * 3.2}] [unitcy $row] 0.5
     }
