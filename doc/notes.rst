@@ -128,11 +128,13 @@ KLU and the extracted core in the AC bench
 Stage 1 gain error at ff_hot over its budget line
    On the extracted core the tracking bench fits a held error of -0.21% per
    volt of residue at ff_hot (-0.09% at tt), about 1.06 mV at 0.5 V of
-   residue against the 0.8 mV finite-gain line of the error budget. The
-   extraction puts about 65 fF on each stage 1 summing node where the
-   schematic estimate held 8 fF, which lowers the feedback factor, and the
-   OTA gain is lowest at ff_hot. The residue row (0.25% of full scale) and
-   the tracking row still hold with margin, so the sizes stand.
+   residue against the 0.8 mV finite-gain line of the error budget. This
+   entry first put it down to the summing-node capacitance of the
+   extraction. That was wrong, as the entry "Stage 1 summing-node
+   capacitance" below shows: the whole excess over the estimate costs
+   about 0.007% of gain. The rest has not been traced. The residue row
+   (0.25% of full scale) and the tracking row still hold with margin, so
+   the sizes stand.
 
 Tie inductors in the AC bench
    1 GH ties during the settling transient stopped it with "timestep too
@@ -224,6 +226,55 @@ Bootstrap charge taken from the OTA output
    capacitor). A recharge device three times wider cut it by 5% only, so it
    stays and the OTA sees it as about 16 fF of extra load early in the hold.
 
+Drawn core
+==========
+
+Stage 2 offset from the steering line
+   The model's characterisation read a stage 2 offset of 1.3 to 1.8 mV at
+   its output at every corner, while stages 1, 3 and 4 read under 0.05 mV.
+   A capacitance-only extraction cannot move a DC level, so the offset had
+   to be trapped charge. The extraction of core12 gave steer_b 0.274 fF to
+   sn2 and 0.167 fF to sp2. In the steering row the outer fingers of the
+   NMOS pair (sn2, the A of its ABBA halves) sat beside the telescopic
+   cascode switches motp and motn, whose gates are steer_b. STEER flips in
+   the gap after the stage 2 top plates have opened, so the 0.107 fF
+   difference takes 0.19 fC onto the floating summing nodes at 1.8 V, and
+   the hold moves it onto Cf (112 fF): 1.7 mV at the output. The cascode
+   switches now sit one place further out, behind the vbnt cascodes, and
+   the extraction reads 0.167 fF and 0.166 fF.
+
+Stage 1 summing-node capacitance
+   The extraction puts 63.4 fF on each stage 1 summing node against an
+   estimate of 8 fF. Of that, 21.75 fF couple the node to its own Cs and Cf
+   plates in their 1:1 ratio and are part of the 223 fF of Cs and Cf that
+   cap_ratio reads. The other 41.7 fF are
+   20 fF to vss (mostly the shields along the summing tracks), 8 fF to the
+   stage 2 summing node of the same side, 5.4 fF across to the other side
+   and 6 fF to the OTA's own nodes. The array's vss lines in the column
+   gaps crossed the summing tracks; they now stop at the shields, which are
+   tied to the dummy ring at both ends, and that took 1.2 fF off. Spacing
+   the four summing tracks 3.2 um apart instead of 1.6 um moved their
+   coupling onto the shields and left the total within 1 fF, so the pitch
+   stays. At A = 2140 (ff_hot) and Cf = 223 fF each fF on the summing node
+   adds 1 / (A Cf), 0.0002% of gain error, so the 34 fF over the estimate
+   cost about 0.007%. cap_ratio.stage1_sum_extra_ff prints the summing-node
+   capacitance besides Cs and Cf, the off input pair's gate included.
+
+Loop gain plateau in the AC deck
+   The double-injection loop gain of ota_ac levelled off at 44 to 45 dB
+   below about 1 MHz, while the same deck read 66 to 73 dB of OTA gain.
+   The differential and common-mode injections shared one AC run, which
+   relies on exact symmetry. On the extracted core the 1 V common-mode
+   injection at the CMFB break leaked into the summing-node difference,
+   and below 1 MHz, where the differential loop holds that difference near
+   Vout / A, the leak dominated: the summing-node difference over the
+   feedback-side difference read 0.16 at 1 kHz and 0.38 above 1 MHz. With
+   the injections in runs of their own the loop gain reads 62.4 dB at
+   1 kHz at tt (OTA 69.5 dB), and crossover and margin moved by under
+   0.6 degrees. Each hold of the deck's transient now also takes a 5 mV
+   differential step at the loop break. At tt none of the four loops
+   overshoots, which a two-pole loop does only above 75 degrees of margin.
+
 Converter bench
 ===============
 
@@ -314,13 +365,3 @@ The model fault
    small broke every stage. The model fault is a vbnc bias device ten times
    too wide, which costs the folded stages 5% to 8% of closed-loop gain.
 
-Open items
-==========
-
-Loop gain plateau in the AC deck
-   The double-injection loop gain of ota_ac levels off at 44 to 45 dB
-   below about 1 MHz in both configurations, while the same bench reads
-   66 to 73 dB of OTA gain and the feedback factor is near 0.45. Crossover
-   and phase margin are read near 37 MHz, well above the plateau. The
-   cause has not been found. The ties of the deck are 1 GH inductors and
-   open at these frequencies.

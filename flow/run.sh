@@ -50,6 +50,7 @@ set_timing_derate -late  1.05
 read_spef $::env(RESULTS)/6_final.spef
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+report_checks -path_delay min -digits 3 -fields {slew cap fanout}
 if {$::env(CORNER_NAME) eq "slow"} {
   puts "antenna_violations [check_antennas]"
 }
