@@ -30,14 +30,21 @@ build/rtl/directed.vvp: $(RTL) tests/correction_directed.sv
 # ------------------------------------------------------------------ layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/core12.gds
+# One script a block; comparator.tcl draws both comparator cells.
+DRAWN   := core12 core34 bootstrap mdac_switches comparator
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) build/layout/comparator_flash.gds
 
-build/layout/core12.gds: layout/core12.tcl
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core12.tcl > build/layout/core12.log 2>&1 \
-	  || { tail -n 30 build/layout/core12.log; exit 1; }
-	@test -s $@ || { echo "layout: $@ was not written"; tail -n 30 build/layout/core12.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 \
+	  || { tail -n 30 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -n 30 build/layout/$*.log; exit 1; }
+
+build/layout/comparator_flash.gds: build/layout/comparator.gds
+	@test -s $@ || { echo "layout: $@ was not written"; tail -n 30 build/layout/comparator.log; exit 1; }
 
 # -------------------------------------------------------------------- flow
 flow:

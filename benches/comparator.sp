@@ -3,6 +3,14 @@ comparator thresholds by bisection, five comparators with stage logic loads
 * comparator.sp: threshold errors and decision time of the comparators
 * ==========================================================================
 
+* The logic slices load the comparators as schematics in every
+* configuration that has no drawing of them.
+.include ../cells/decision_latch.spice
+.include ../cells/relatch.spice
+.include ../cells/ref_driver.spice
+.include ../cells/stage_logic.spice
+.include ../cells/flash_logic.spice
+
 * ------------------------------------------------------- supply and references
 vsupply   vdd        0          {vdd}
 vrefp     refp_src   0          1.25

@@ -32,15 +32,16 @@ xsw3 out1p out1n vcm vcm sp3 sn3 b1p3 b2p3 bfp3 b1n3 b2n3 bfn3
 + vcmi_p vrefp vrefn gin3p gin3n vss vss phi2e
 + vss vdd vss vdd vss vdd vss vdd vdd vss mdac_switches
 xcap3 sp3 sn3 b1p3 b2p3 bfp3 b1n3 b2n3 bfn3 mdac_caps
-* stage 3 array wire loads, as core34 carries them
-cwb1p3 b1p3 0 3.6f
-cwb2p3 b2p3 0 3.6f
-cwbfp3 bfp3 0 5.2f
-cwb1n3 b1n3 0 3.6f
-cwb2n3 b2n3 0 3.6f
-cwbfn3 bfn3 0 5.2f
-cwsp3  sp3  0 5f
-cwsn3  sn3  0 5f
+* stage 3 array wiring, from the core34 extraction less each plate's
+* coupling to its own summing node
+cwb1p3 b1p3 0 4.3f
+cwb2p3 b2p3 0 4.3f
+cwbfp3 bfp3 0 24f
+cwb1n3 b1n3 0 4.3f
+cwb2n3 b2n3 0 4.3f
+cwbfn3 bfn3 0 24f
+cwsp3  sp3  0 27f
+cwsn3  sn3  0 27f
 xcmp5 out1p out1n vrefn vrefp latch_odd c5p c5n vdd vss comparator
 xcmp6 out1p out1n vrefp vrefn latch_odd c6p c6n vdd vss comparator
 

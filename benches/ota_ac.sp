@@ -56,15 +56,16 @@ xcapx sp_next sn_next bx1p bx2p bxfp bx1n bx2n bxfn mdac_caps
 xcmp5 outp outn vrefn vrefp latch c5p c5n vdd vss comparator
 xcmp6 outp outn vrefp vrefn latch c6p c6n vdd vss comparator
 
-* next-stage array wire loads, as core34 carries them
-cwbx1p bx1p    0 3.6f
-cwbx2p bx2p    0 3.6f
-cwbxfp bxfp    0 5.2f
-cwbx1n bx1n    0 3.6f
-cwbx2n bx2n    0 3.6f
-cwbxfn bxfn    0 5.2f
-cwspx  sp_next 0 5f
-cwsnx  sn_next 0 5f
+* next-stage array wiring, from the core34 extraction less each plate's
+* coupling to its own summing node
+cwbx1p bx1p    0 4.3f
+cwbx2p bx2p    0 4.3f
+cwbxfp bxfp    0 24f
+cwbx1n bx1n    0 4.3f
+cwbx2n bx2n    0 4.3f
+cwbxfn bxfn    0 24f
+cwspx  sp_next 0 27f
+cwsnx  sn_next 0 27f
 
 .ends holdnet
 

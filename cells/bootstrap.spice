@@ -8,9 +8,10 @@
 
 * boost capacitor
 * Bottom plate on bot, the driven node, so its parasitic does not divide the
-* boost. About four times the load on gate, which leaves the gate near
-* 0.8 VDD above src.
-xcb   top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=5
+* boost. The drawn gate net carries about 20 fF besides the switch gates,
+* and a 10 x 5 um plate left only 1.21 V of boost at ss_cold, so the plate
+* is 10 x 10 um.
+xcb   top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * recharge while ph is low
 * Gate tied to the boosted gate, so it turns off as the gate rises and never
@@ -34,14 +35,5 @@ xmnhold ngate gate bot vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 * The VDD-gated device keeps the ph_b-gated one under VDD across its oxide.
 xmcas  gate vdd  mid vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoff  mid  ph_b vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* --------------------------------------------------------- wire loads
-* MIM bottom plate to substrate, about 0.06 fF/um2 of plate plus fringe.
-* top carries the n-well of both PMOS as well as its wire.
-cwbot   bot   0 3.2f
-cwtop   top   0 4f
-cwgate  gate  0 4f
-cwngate ngate 0 1f
-cwmid   mid   0 0.5f
 
 .ends bootstrap

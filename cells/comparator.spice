@@ -41,14 +41,4 @@ xenp    drainp   strobe   tailp    vss  sky130_fd_pr__nfet_01v8  w=6    l=0.15 a
 xresn   outn     strobe   vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 xresp   outp     strobe   vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-* ------------------------------------------------------------- wire loads
-cwoutp    outp     0  2f
-cwoutn    outn     0  2f
-cwdrainp  drainp   0  0.5f
-cwdrainn  drainn   0  0.5f
-cwtailp   tailp    0  1f
-cwtailn   tailn    0  1f
-cwstrobe  strobe   0  2f
-cwstrobeb strobe_b 0  0.5f
-
 .ends comparator

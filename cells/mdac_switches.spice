@@ -48,23 +48,4 @@ xmn2b   b2p   rn2_b  vrefn vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xmn2c   b2n   rn2    vrefp vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn2d   b2n   rn2_b  vrefp vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --------------------------------------------------------- wire loads
-cwvinp  vinp   0 2f
-cwvinn  vinn   0 2f
-cwoutp  outp   0 2f
-cwoutn  outn   0 2f
-cwgsp   gsp    0 1f
-cwgsn   gsn    0 1f
-cwgfp   gfp    0 1f
-cwgfn   gfn    0 1f
-cwgtop  gtop   0 2f
-cwrp1   rp1    0 1.5f
-cwrp1b  rp1_b  0 1.5f
-cwrn1   rn1    0 1.5f
-cwrn1b  rn1_b  0 1.5f
-cwrp2   rp2    0 1.5f
-cwrp2b  rp2_b  0 1.5f
-cwrn2   rn2    0 1.5f
-cwrn2b  rn2_b  0 1.5f
-
 .ends mdac_switches

@@ -519,6 +519,18 @@ The table below gives the flow's figures (flow bench, same CI run).
 The worst setup path is the 20 ns bound on the asynchronous reset. The
 block holds 146 cells after synthesis, 36 of them flip-flops.
 
+The worst hold path at the fast library is a stage of the alignment shift
+register, pair1_d1[3] to pair1_d2[3]: the output of one dfrtp_1 wired
+straight to the input of the next, with no logic between them. Its data
+arrives 0.193 ns after the launching clock edge (clock to Q), the
+capturing flip-flop's clock arrives 0.021 ns later than the launching one,
+and the hold uncertainty of 0.05 ns and the library hold time of -0.019 ns
+(less 0.013 ns of reconvergence pessimism) leave 0.154 ns. Every alignment
+register has this shape, so its hold slack is set by clock to Q against
+the skew between neighbouring flip-flops of one balanced clock tree, and
+no logic or wire can shorten it further. The path report is written by
+flow/run.sh into sta_fast.log (make flow, 2026-12-21).
+
 11. Changes from the original design
 ====================================
 

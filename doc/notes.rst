@@ -260,6 +260,31 @@ Stage 1 summing-node capacitance
    cost about 0.007%. cap_ratio.stage1_sum_extra_ff prints the summing-node
    capacitance besides Cs and Cf, the off input pair's gate included.
 
+Bootstrap boost on the drawn cell
+   The schematic bootstrap held the 4 um input switch 1.62 V above its
+   source at tt. Drawn and extracted with its load, it held 1.24 V at tt
+   and 1.21 V at ss_cold, and the switch's on-resistance doubled to
+   1.2 to 1.7 kohm. The gate net carries about 20 fF of wiring besides the
+   switch gates (the two slices' sampling gates 11 fF, the cell's own gate
+   wiring 3.5 fF, the top plate to the rails 5 fF), against a 10 x 5 um
+   boost capacitor of about 65 fF effective. The plate is now 10 x 10 um,
+   which gives 1.42 to 1.51 V and 740 to 870 ohm at the three corners
+   (bootstrap bench on the extracted cell).
+
+Comparator tail wiring
+   The first drawing of the comparators interleaved single-finger input
+   and reference devices, each in its own guard ring, and ran the tails
+   along the whole row: tailp and tailn extracted to 24 fF against a 1 fF
+   estimate, outp and outn to 14 fF. At the strobe edge the charge of the
+   latch's drain nodes then fills the tails before the input devices'
+   conductance sets the imbalance, and the enable switches stay saturated
+   longer, so their mismatch reaches the threshold. Over 30 samples at
+   ff_hot the -Vref/2 threshold spread to a sigma of 19.8 mV and a
+   mean less 3 sigma of -70 mV, against the 60 mV limit. The same samples
+   on the schematic with 6 fF on each tail and output gave 42 mV, with
+   12 fF on each tail 51 mV. The comparators were drawn again with one
+   guard ring round the input row and short tail straps.
+
 Loop gain plateau in the AC deck
    The double-injection loop gain of ota_ac levelled off at 44 to 45 dB
    below about 1 MHz, while the same deck read 66 to 73 dB of OTA gain.

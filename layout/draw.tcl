@@ -247,3 +247,167 @@ proc unitrow {name type w l order drains gate rail} {
     }
     lappend row [list mos ${name}dummy1 $type $w $l 1 $rail $rail $rail $rail]
 }
+
+# ------------------------------------------------------------ core rows
+# Rows of a drawn core from the bottom up: sinks, switches, CMFB
+# capacitors, loads, steering and pairs, each with its channel above it.
+# The summing nodes come down from the array on metal4 through the windows
+# of the pair rows, and run at the top of their channels between vss
+# tracks. The first window sets the array axis, and the lower rows are
+# centred on it. Returns the top of the last channel.
+proc place_core_rows {rows} {
+    global window axis span instances
+    set shielded {
+        0 {} 1 {} 2 {} 3 {}
+        4 {vss.1 sp2 sn2 vss.2}
+        5 {vss.1 sp1 sn1 vss.2}
+    }
+    set windows {4 {m2b0 sp2 -1.8 sn2 1.8} 5 {m1b0 sp1 -0.6 sn1 0.6}}
+    set y 0.0
+    foreach devices $rows index {0 1 2 3 4 5} {
+        # unrelated metal3 keeps 1.2 um from a MIM bottom plate
+        if {$index == 2} {set y [expr {$y + 1.2}]}
+        set top [row $index $y $devices]
+        set span($index) [list [expr {$y - 0.1}] [expr {$top + 0.1}]]
+        if {[dict exists $windows $index]} {
+            set exits  [lassign [dict get $windows $index] before]
+            set centre [expr {[lindex [bbox $before] 2] + $window / 2.0}]
+            if {![info exists axis]} {
+                set axis $centre
+            } else {
+                shiftrow $index {*}$span($index) [expr {$axis - $centre}]
+            }
+            foreach {net offset} $exits {
+                pin $index $net [expr {$axis + $offset}] 0 above
+            }
+        }
+        set y [expr {[channel $index [expr {$top + 0.2}] [dict get $shielded $index]] + 0.5}]
+    }
+
+    foreach index {0 1 2 3} {
+        set xs {}
+        foreach name $instances($index) {
+            lappend xs {*}[lmap corner {0 2} {lindex [bbox $name] $corner}]
+        }
+        set xs [lsort -real $xs]
+        shiftrow $index {*}$span($index) [expr {$axis - ([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    }
+    return $y
+}
+
+# ------------------------------------------------------------- core wiring
+# Wiring of a drawn core: drops from each pin to its track, then tracks and
+# spines. Positive nets climb on the left and negative ones on the right,
+# as mirror images about the axis, so that both halves of a pair carry the
+# same wire. Spines are listed from the core outwards. vss climbs to the
+# dummy ring and joins it on metal4.
+proc base {name} {lindex [split $name .] 0}
+
+proc core_wiring {spinesides} {
+    global channels pins partners axis arrayw spinepitch left spinex seen
+    set seen {}
+    foreach {index tracks} $channels {
+        foreach {name y} $tracks {
+            set net [base $name]
+            if {![dict exists $seen $net] || [lindex [dict get $seen $net] end] != $index} {dict lappend seen $net $index}
+        }
+    }
+    set reach [expr {$arrayw / 2.0 + 3.0}]
+    foreach entry $pins {set reach [expr {max($reach, abs([lindex $entry 2] - $axis))}]}
+    set spines {}
+    foreach {side nets} $spinesides {
+        set direction [expr {$side eq "left" ? -1 : 1}]
+        set index 0
+        foreach net $nets {
+            if {[llength [dict get $seen $net]] < 2} continue
+            lappend spines $net
+            set spinex($net) [expr {$axis + $direction * ($reach + 1.5 + $index * $spinepitch)}]
+            incr index
+        }
+    }
+
+    foreach entry $pins {
+        lassign $entry channel net x y kind
+        if {$kind ne "up"} continue
+        set landing [track $channel $net]
+        vwire metal3 $x $y $landing 0.2
+        via2 $x $landing
+    }
+
+    # Each track of a pair also spans the mirror image of its partner's pins,
+    # so that the two tracks are mirror images and load their nets alike.
+    foreach {index tracks} $channels {
+        set reached {}
+        foreach entry $pins {
+            lassign $entry channel net x
+            if {$channel == $index} {dict lappend reached $net $x}
+        }
+        foreach {name y} $tracks {
+            set net [base $name]
+            if {$name ne $net} {
+                set xs [concat {*}[dict values $reached]]
+            } else {
+                set xs [dict get $reached $net]
+                set at [lsearch -exact $partners $net]
+                set partner [lindex $partners [expr {$at ^ 1}]]
+                if {$at >= 0 && [dict exists $reached $partner]} {
+                    foreach x [dict get $reached $partner] {lappend xs [expr {2 * $axis - $x}]}
+                }
+            }
+            if {[info exists spinex($net)]} {
+                lappend xs $spinex($net)
+                via2 $spinex($net) $y
+            }
+            set xs [lsort -real $xs]
+            hwire metal2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $y 0.2
+        }
+    }
+
+    foreach net $spines {
+        set ys {}
+        foreach {index tracks} $channels {
+            foreach {name y} $tracks {
+                if {[base $name] eq $net} {lappend ys $y}
+            }
+        }
+        if {$net eq "vss"} {
+            # vss climbs to the dummy ring and joins it on metal4
+            set ring [unitcy 0]
+            lappend ys $ring
+            via3 $spinex($net) $ring
+            hwire metal4 $spinex($net) [expr {$left - 0.73}] $ring 0.25
+        }
+        set ys [lsort -real $ys]
+        vwire metal3 $spinex($net) [lindex $ys 0] [lindex $ys end] 0.25
+    }
+}
+
+# Label each port on its spine, or on its first track where it has none.
+# Bottom-plate nets are labelled by the array.
+proc label_ports {ports} {
+    global pins spinex seen
+    foreach net $ports {
+        if {[string match {b[12f][pn][12]} $net]} continue
+        if {[info exists spinex($net)]} {
+            set x $spinex($net)
+            set y [track [lindex [dict get $seen $net] 0] $net]
+            rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            label $net c metal3
+        } else {
+            set index [lindex [dict get $seen $net] 0]
+            set y [track $index $net]
+            foreach entry $pins {
+                lassign $entry channel pinnet x
+                if {$channel == $index && $pinnet eq $net} break
+            }
+            rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            label $net c metal2
+        }
+    }
+}
+
+proc write_cell {name} {
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/$name.gds
+}

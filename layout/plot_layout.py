@@ -1,15 +1,19 @@
 # ==========================================================================
-# plot_layout.py: generates doc/core12_layout.png from the core12 GDS
+# plot_layout.py: pictures of the drawn blocks for the documents
 # ==========================================================================
 # Run with $PYTHON_EXE (it has the klayout module) after `make layout`.
+# Writes doc/core12_layout.png and doc/drawn_blocks.png, every drawn cell
+# side by side at one scale.
 
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
-GDS = Path("build/layout/core12.gds")
-PNG = Path("doc/core12_layout.png")
+LAYOUT_DIR = Path("build/layout")
+CELLS = ["core12", "core34", "mdac_switches", "bootstrap", "comparator", "comparator_flash"]
+GAP = 10.0
 WIDTH = 1200
 
 # ------------------------------------------------------------- layer style
@@ -28,21 +32,18 @@ LAYERS = {
 }
 
 
-def main():
-    if not GDS.exists():
-        sys.exit(f"{GDS} is missing: run make layout first")
+def render(gds, png):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.max_hier()
 
     layout = view.active_cellview().layout()
     view.clear_layers()
     for (layer, datatype), (colour, dither) in LAYERS.items():
-        index = layout.find_layer(layer, datatype)
-        if index is None:
+        if layout.find_layer(layer, datatype) is None:
             continue
         node = lay.LayerProperties()
         node.source = f"{layer}/{datatype}@1"
@@ -55,9 +56,38 @@ def main():
     view.zoom_fit()
     box = layout.top_cell().dbbox()
     height = round(WIDTH * box.height() / box.width())
-    PNG.parent.mkdir(exist_ok=True)
-    view.save_image(str(PNG), WIDTH, height)
-    print(f"wrote {PNG} ({WIDTH} x {height})")
+    png.parent.mkdir(exist_ok=True)
+    view.save_image(str(png), WIDTH, height)
+    print(f"wrote {png} ({WIDTH} x {height})")
+
+
+# Each block is copied into one layout, bottoms aligned, left to right.
+# Generated devices of different files can share a name, so every tree is
+# copied on its own.
+def combine(path):
+    target = db.Layout()
+    target.dbu = 0.005
+    top = target.create_cell("drawn_blocks")
+    x = 0.0
+    for name in CELLS:
+        source = db.Layout()
+        source.read(str(LAYOUT_DIR / f"{name}.gds"))
+        cell = target.create_cell(name)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP
+    target.write(str(path))
+
+
+def main():
+    missing = [name for name in CELLS if not (LAYOUT_DIR / f"{name}.gds").exists()]
+    if missing:
+        sys.exit(f"missing layouts {', '.join(missing)}: run make layout first")
+    render(LAYOUT_DIR / "core12.gds", Path("doc/core12_layout.png"))
+    combined = LAYOUT_DIR / "drawn_blocks.gds"
+    combine(combined)
+    render(combined, Path("doc/drawn_blocks.png"))
 
 
 if __name__ == "__main__":
