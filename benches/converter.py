@@ -29,9 +29,12 @@ def main():
     leaves = characterise.leaf_cells(os.environ["SIGNOFF_NETLIST"])
 
     # transistors, with the characterisation beside them
+    # ngspice folds the case of the cosim path, so the deck names the
+    # project's root relative to its own folder, which holds no capitals.
+    folder = os.path.join(run_dir, "transistors")
     deck = characterise.compose(characterise.deck_body(os.path.join(benches, "converter.sp")),
                                 benches, "lulpipe converter: 64-sample ramp on transistors",
-                                leaves)
+                                leaves, root=os.path.relpath(ROOT, folder))
     job = characterise.start(run_dir, "transistors", deck)
     try:
         report = characterise.characterise(os.path.join(run_dir, "char"), full=False)

@@ -184,12 +184,13 @@ cwoutn_34 outn_34 0 8f
 * side give the loop gain by double injection. The differential loop is
 * broken at the Cf switch of the stage in hold, the common-mode loop at
 * the CMFB output. In the transient, the series sources also step the
-* differential loop by 5 mV in the second hold of each phase (115 ns and
-* 165 ns), and return to zero once that hold has ended.
-vbrk1p_12 fb1p_12    outp_12     dc 0 ac 0 pulse(0  2.5m 115n 0.2n 0.2n 35n 1)
-vbrk1n_12 fb1n_12    outn_12     dc 0 ac 0 pulse(0 -2.5m 115n 0.2n 0.2n 35n 1)
-vbrk2p_12 fb2p_12    outp_12     dc 0 ac 0 pulse(0  2.5m 165n 0.2n 0.2n 35n 1)
-vbrk2n_12 fb2n_12    outn_12     dc 0 ac 0 pulse(0 -2.5m 165n 0.2n 0.2n 35n 1)
+* differential loop by 20 mV in the second hold of each phase (115 ns and
+* 165 ns), and return to zero once that hold has ended. The step is four
+* times the millivolt that the output still drifts by there at ss_cold.
+vbrk1p_12 fb1p_12    outp_12     dc 0 ac 0 pulse(0  10m 115n 0.2n 0.2n 35n 1)
+vbrk1n_12 fb1n_12    outn_12     dc 0 ac 0 pulse(0 -10m 115n 0.2n 0.2n 35n 1)
+vbrk2p_12 fb2p_12    outp_12     dc 0 ac 0 pulse(0  10m 165n 0.2n 0.2n 35n 1)
+vbrk2n_12 fb2n_12    outn_12     dc 0 ac 0 pulse(0 -10m 165n 0.2n 0.2n 35n 1)
 vbrkcm_12 cmfb_in_12 cmfb_out_12 dc 0 ac 0
 ibrk1p_12 0          fb1p_12     dc 0 ac 0
 ibrk1n_12 0          fb1n_12     dc 0 ac 0
@@ -197,10 +198,10 @@ ibrk2p_12 0          fb2p_12     dc 0 ac 0
 ibrk2n_12 0          fb2n_12     dc 0 ac 0
 ibrkcm_12 0          cmfb_in_12  dc 0 ac 0
 
-vbrk1p_34 fb1p_34    outp_34     dc 0 ac 0 pulse(0  2.5m 115n 0.2n 0.2n 35n 1)
-vbrk1n_34 fb1n_34    outn_34     dc 0 ac 0 pulse(0 -2.5m 115n 0.2n 0.2n 35n 1)
-vbrk2p_34 fb2p_34    outp_34     dc 0 ac 0 pulse(0  2.5m 165n 0.2n 0.2n 35n 1)
-vbrk2n_34 fb2n_34    outn_34     dc 0 ac 0 pulse(0 -2.5m 165n 0.2n 0.2n 35n 1)
+vbrk1p_34 fb1p_34    outp_34     dc 0 ac 0 pulse(0  10m 115n 0.2n 0.2n 35n 1)
+vbrk1n_34 fb1n_34    outn_34     dc 0 ac 0 pulse(0 -10m 115n 0.2n 0.2n 35n 1)
+vbrk2p_34 fb2p_34    outp_34     dc 0 ac 0 pulse(0  10m 165n 0.2n 0.2n 35n 1)
+vbrk2n_34 fb2n_34    outn_34     dc 0 ac 0 pulse(0 -10m 165n 0.2n 0.2n 35n 1)
 vbrkcm_34 cmfb_in_34 cmfb_out_34 dc 0 ac 0
 ibrk1p_34 0          fb1p_34     dc 0 ac 0
 ibrk1n_34 0          fb1n_34     dc 0 ac 0
@@ -281,7 +282,7 @@ if length(time) < 2989
 end
 
 * ------------------------------------------------ closed-loop steps
-* Overshoot of the 5 mV differential step, and the least phase margin
+* Overshoot of the 20 mV differential step, and the least phase margin
 * that a two-pole loop with that overshoot has. An overshoot under 0.01 %
 * reads as 75 deg, the margin at 0.01 %. Samples are 0.1 ns apart.
 foreach core $cores
@@ -305,7 +306,7 @@ foreach core $cores
     let after = vd[last]
     let swing = after-before
     let segment = vd[first,last]
-    if abs(swing) < 0.004
+    if abs(swing) < 0.01
       echo "ERROR: the $hold step of core{$core} moved the output by $&swing V"
       quit 1
     end
