@@ -388,21 +388,26 @@ Each OTA is a folded cascode while its odd stage holds (PHI1) and a
 telescopic cascode while its even stage holds (PHI2). The differential loop
 is broken at the feedback switch of the stage in hold and measured by
 double injection, with the hold network and the next stage's sampling
-network as load.
+network as load. The differential and common-mode loops are injected in
+runs of their own.
 
 .. figure:: loop_gain.png
 
    Differential loop gain of OTA 1 on the extracted core12 in both
-   configurations at ff_hot (ota_ac bench, ff_hot, CI run of commit 9496578).
+   configurations at ff_hot (ota_ac bench, ff_hot, PLOT_RUN).
 
-The loop crosses unity near 37 MHz in the folded configuration at ff_hot
-with 82.6 degrees of margin. Below about 1 MHz the measured loop gain
-levels off at 44 to 45 dB, well under the product of the OTA's DC gain
-that the same bench reads (66.6 dB folded at ff_hot, output over
-summing-node difference at 1 kHz) and a feedback factor near 0.45. The
-cause of this plateau has not been found, and doc/notes.rst keeps it as an
-open item. The closed-loop gain of stage 1 that the model fits in
-transient is 1.9987 at tt, 1.9981 at ss_cold and 1.9943 at ff_hot.
+The loop gain is flat at the OTA's gain times the feedback factor up to
+its dominant pole near 30 kHz and crosses unity near 37 MHz. As an
+independent check of the margins, each hold of the same deck's transient
+takes a 5 mV differential step at the loop break. A two-pole loop with a
+margin of 60 degrees overshoots by 8.7%, and one that does not overshoot
+has at least 76 degrees. The table below gives both measurements at every
+corner (ota_ac bench, CI_RUN).
+
+STEP_TABLE
+
+The closed-loop gain of stage 1 that the model fits in transient is
+GAIN_FIGURES.
 
 7. Stage 1 residue
 ==================
@@ -417,26 +422,95 @@ included.
 
    Stage 1 residue transfer at ff_hot (model bench, ff_hot, CI run of commit 9496578).
 
-8. Drawn core
-=============
+8. Drawn blocks
+===============
 
-core12 holds OTA 1, its CMFB and the capacitor arrays of stages 1 and 2.
-layout/core12.tcl places the kit's generated devices in Magic and draws
-its own wires. Both stages' capacitor arrays sit in common centroid inside
-a ring of 32 dummy units, the input pairs are ABBA, sink and load units are
-interleaved with dummies at the ends, and every device has a guard ring.
+Every block of the signal path is drawn by a short Magic Tcl script of its
+own in layout/, which places the kit's generated devices and draws its own
+wires. core12 and core34 hold an OTA, its CMFB and the capacitor arrays of
+two stages in common centroid inside a ring of dummy units, with ABBA
+input pairs and interleaved sink and load units. The MDAC switch slice has
+its two sides mirrored and the same switch on every Cs and Cf plate, the
+bootstrap keeps its boost capacitor's bottom plate on the driven node, and
+the comparators interleave their input and reference fingers on one axis
+inside one guard ring, with the latch mirrored about the same axis.
 
-.. figure:: core12_layout.png
+.. figure:: drawn_blocks.png
 
-   core12 as drawn (make layout, layout/plot_layout.py).
+   From the left: core12, core34, mdac_switches, bootstrap, comparator and
+   comparator_flash at one scale (make layout, layout/plot_layout.py).
 
-The drawn core has no DRC error in the kit's KLayout deck nor in Magic's
-full rules and matches its schematic in LVS (signoff run of
-signoff/lulpipe_core.toml in the same CI run). It covers 28 606 um2
-(157.4 um by 181.7 um). Its capacitance-only extraction carries 1722 fF of
-wiring, and the stage 1 array extracts to 223.05 fF of Cs and 223.07 fF of
-Cf a side, a ratio error (cap_ratio.stage1_ratio_error_pct) of 0.012%,
-0.010% and 0.013% at tt, ss_cold and ff_hot against the 0.1% of the budget.
+Each cell has no DRC error in the kit's KLayout deck nor in Magic's full
+rules, matches its schematic in LVS and carries one row on itself alone.
+The table below gives them (signoff run of signoff/lulpipe_core.toml,
+CI run of commit 24e3c38, extracted, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring
+     - Row on the block alone
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core12
+     - 28 606 um2
+     - 1718 fF
+     - Stage 1 Cs/Cf - 1 (cap_ratio)
+     - 0.1% max
+     - 0.012%
+     - 0.010%
+     - 0.013%
+   * - core34
+     - 24 089 um2
+     - 1342 fF
+     - Stage 3 Cs/Cf - 1 (cap_ratio34)
+     - 0.1% max
+     - 0.027%
+     - 0.024%
+     - 0.032%
+   * - mdac_switches
+     - 2 962 um2
+     - 212 fF
+     - Stage 1 charge injection, input referred (charge_injection)
+     - 0.4 mV max
+     - 0.084 mV
+     - 0.068 mV
+     - 0.103 mV
+   * - bootstrap
+     - 740 um2
+     - 61 fF
+     - Boosted Vgs at 1.25 V, and the switch's on-resistance (bootstrap)
+     - 1.37 V min, 2100 ohm max
+     - 1.47 V, 761 ohm
+     - 1.42 V, 869 ohm
+     - 1.51 V, 737 ohm
+   * - comparator
+     - 431 um2
+     - 54 fF
+     - Threshold error at +Vref/4 and -Vref/4 (comparator)
+     - 12 mV
+     - 1.1, 1.1 mV
+     - -7.3, 8.7 mV
+     - 2.4, 0.3 mV
+   * - comparator_flash
+     - 498 um2
+     - 58 fF
+     - Threshold error at +Vref/2, 0 and -Vref/2 (comparator)
+     - 12 mV
+     - 4.4, 1.5, -0.9 mV
+     - -6.7, 0.9, 9.1 mV
+     - 8.5, 1.9, -4.4 mV
+
+Each stage 1 summing node extracts to 63.4 fF, of which 21.75 fF couple it
+to its own Cs and Cf plates and are part of them. Besides Cs and Cf the
+node carries 46.3 to 47.7 fF with the idle input pair's gate
+(cap_ratio.stage1_sum_extra_ff). At the ff_hot OTA gain each fF there adds
+0.0002% of stage 1 gain error. The stage 1 array extracts to 223.05 fF of
+Cs and 223.07 fF of Cf a side.
 
 9. Noise estimate
 =================

@@ -7,7 +7,10 @@ it at the worst corner. A second review of the plan added cases S1 to S3.
 The first converter on transistors was then reviewed from its cells, its
 benches and the stage 1 waveforms at ss_cold (cases D1 to D8), and the plan
 for the drawn core and the model from the specification and the landed
-project (cases E1 to E5). The table below gives each failing case, its
+project (cases E1 to E5). The signed-off converter was reviewed from the
+landed project, a repeated CI run and the model over ten mismatch samples
+(cases G1 to G8; G1 and G4 are taken with the offset calibration and the
+whole macro). The table below gives each failing case, its
 severity, the fix taken into the design and the run that covers it. Runs
 named "signoff run" are the CI configurations signoff/lulpipe.toml and
 signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
@@ -233,3 +236,65 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
      - as D8
      - as D8
      - as D8
+   * - G2
+     - Stage 2 reads a systematic offset of 1.3 to 1.8 mV at its output at
+       every corner without mismatch, where stages 1, 3 and 4 stay under
+       0.05 mV.
+     - degrades offset, unexplained asymmetry
+     - The extraction of core12 coupled steer_b 0.274 fF to sn2 and
+       0.167 fF to sp2: the outer (sn2) fingers of the NMOS pair sat
+       beside the steer_b-gated telescopic cascode switches. STEER flips
+       after the stage 2 top plates open, which trapped 0.19 fC on the
+       floating summing nodes. The cascode switches now sit behind the
+       vbnt cascodes, and the couplings read 0.167 fF and 0.166 fF
+       (doc/notes.rst).
+     - model.stage2_offset_mv at tt, ss_cold and ff_hot, CI_RUN
+   * - G3
+     - Stage 1's summing nodes extract to about 65 fF each against an 8 fF
+       estimate, taken as most of the stage 1 gain error at ff_hot
+       (1.9943).
+     - degrades margin of the finite-gain line
+     - 21.75 fF of the 63.4 fF couple each node to its own Cs and Cf plates
+       and are part of them. Of the other 41.7 fF, the array's vss lines
+       no longer cross the summing tracks (1.2 fF less), and wider track
+       spacing only moved coupling onto the shields. At A = 2140 and
+       Cf = 223 fF the excess over the estimate costs 0.007% of gain, so
+       it is not what sets the gain error at ff_hot (doc/notes.rst).
+       cap_ratio prints the summing-node capacitance besides Cs and Cf.
+     - cap_ratio.stage1_sum_extra_ff, CI_RUN
+   * - G5
+     - The comparator, the bootstraps and the MDAC switches take size
+       parameters, which a layout and its LVS cannot.
+     - blocks drawing them
+     - One cell a parameter set: comparator (Vref/4) and comparator_flash
+       (Vref/2), one bootstrap (every instance drives 4 um), one
+       mdac_switches slice, of which stage 1 takes two in parallel. Each is
+       drawn by its own script and matched in LVS.
+     - lvs of signoff/lulpipe_core.toml, CI_RUN
+   * - G6
+     - The flow's worst hold slack at the fast library is 0.15 ns.
+     - thin margin, unexplained
+     - The path is a direct flip-flop to flip-flop stage of the alignment
+       register (pair1_d1[3] to pair1_d2[3]), where clock to Q (0.193 ns)
+       meets the skew of neighbouring flip-flops (0.021 ns), the 0.05 ns
+       uncertainty and the hold time. Every alignment register has this
+       shape. The datasheet gives the path (section 10).
+     - flow.hold_slack_fast_ns and sta_fast.log of make flow
+   * - G7
+     - CI took 108 and 176 CPU minutes on two machines, and extraction of
+       the signal path slows every transient.
+     - CI over its limit on a small machine
+     - CPU time of each bench at tt measured before and after drawing
+       (README, Run time). CI_TIME_FIX
+     - CI time in the README, CI_RUN
+   * - G8
+     - The loop gain levels off at 44 to 45 dB below 1 MHz while the OTA
+       reads 69.5 dB and the feedback factor is near 0.47.
+     - phase-margin rows rest on a measurement wrong below 1 MHz
+     - The differential and common-mode injections shared one AC run, and
+       on the extracted core the common-mode injection leaked into the
+       summing-node difference. They now run apart, and the loop gain
+       reads 62.4 dB at 1 kHz at tt. Each hold of the ota_ac transient
+       also takes a 5 mV differential step, whose overshoot bounds each
+       margin from below (doc/notes.rst).
+     - ota_ac, pm_* beside step_overshoot_* and step_pm_min_*, CI_RUN

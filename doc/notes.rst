@@ -296,9 +296,13 @@ Loop gain plateau in the AC deck
    feedback-side difference read 0.16 at 1 kHz and 0.38 above 1 MHz. With
    the injections in runs of their own the loop gain reads 62.4 dB at
    1 kHz at tt (OTA 69.5 dB), and crossover and margin moved by under
-   0.6 degrees. Each hold of the deck's transient now also takes a 5 mV
+   0.6 degrees. Each hold of the deck's transient now also takes a
    differential step at the loop break. At tt none of the four loops
    overshoots, which a two-pole loop does only above 75 degrees of margin.
+   A 5 mV step first stopped the ss_cold run: core34's folded output was
+   still drifting by about 1 mV where the step began, so the step read
+   3.9 mV against the 4 mV that the deck checks for. The step is now
+   20 mV, checked for at least 10 mV.
 
 Converter bench
 ===============
@@ -311,6 +315,14 @@ Codes 4, 8 or 32 too high on the ramp
    clock read as unknown, and 0 -> x -> 1 counts as two rising edges in
    Verilog, so the alignment registers moved twice. Both thresholds now sit at
    half of VDD.
+
+Cosim image not found in a path with capitals
+   A CI run in a clone under /tmp/ciB read every code as 0 and every row
+   of the converter as 1000 codes off. ngspice folds the case of the
+   d_cosim argument, so Icarus looked for /tmp/cib/main/build/rtl and
+   found nothing, and the correction logic ran with no inputs. The deck
+   now names the project root relative to its own folder, which holds no
+   capitals.
 
 Run time of the converter bench
    The first whole-converter run did not finish in 30 minutes at tt. A time

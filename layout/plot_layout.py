@@ -2,8 +2,7 @@
 # plot_layout.py: pictures of the drawn blocks for the documents
 # ==========================================================================
 # Run with $PYTHON_EXE (it has the klayout module) after `make layout`.
-# Writes doc/core12_layout.png and doc/drawn_blocks.png, every drawn cell
-# side by side at one scale.
+# Writes doc/drawn_blocks.png, every drawn cell side by side at one scale.
 
 import sys
 from pathlib import Path
@@ -84,7 +83,6 @@ def main():
     missing = [name for name in CELLS if not (LAYOUT_DIR / f"{name}.gds").exists()]
     if missing:
         sys.exit(f"missing layouts {', '.join(missing)}: run make layout first")
-    render(LAYOUT_DIR / "core12.gds", Path("doc/core12_layout.png"))
     combined = LAYOUT_DIR / "drawn_blocks.gds"
     combine(combined)
     render(combined, Path("doc/drawn_blocks.png"))

@@ -38,14 +38,43 @@ bootstrapped switches, comparators and stage logic of its two stages
 and adds them with overlap. It runs inside the transistor transient through
 ngspice's d_cosim.
 
-core12 is drawn. layout/core12.tcl places the kit's generated devices in
-Magic and writes its own wires: both stages' capacitor arrays in common
-centroid inside a ring of dummy units, ABBA input pairs, interleaved sink
-and load units and a guard ring round every device. Every bench that holds
-core12 simulates its capacitance-only extraction. The other blocks are
-schematics with junction areas and estimated wire loads.
+The signal path is drawn. Each block has one Magic Tcl script in layout/
+that places the kit's generated devices and draws its own wires, and the
+scripts share a few drawing procedures in layout/draw.tcl. `make layout`
+writes each cell into build/layout/. Every bench that holds a drawn block
+simulates its capacitance-only extraction. The bias generator, the clock
+generator and the stage logic are still schematics with junction areas
+and estimated wire loads.
 
-![core12 layout](doc/core12_layout.png)
+The table below lists the drawn cells with the matching each one needs and
+its row on the block alone. Every cell has no DRC error in the kit's
+KLayout deck nor in Magic's full rules and matches its schematic in LVS
+(signoff run of signoff/lulpipe_core.toml in the CI run of commit 24e3c38,
+2026-12-21). Wiring is the extraction's capacitance (CELL.wiring_fF).
+
+| Cell | Script | Matching | Area (um2) | Wiring (fF) | Row on the block alone | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| core12 | core12.tcl | stage 1 and 2 arrays in common centroid in a ring of 32 dummies, ABBA pairs, interleaved sink and load units | 28 606 | 1718 | cap_ratio.stage1_ratio_error_pct, 0.1% max | 0.012 | 0.010 | 0.013 |
+| core34 | core34.tcl | as core12, 16 active units in a ring of dummies | 24 089 | 1342 | cap_ratio34.stage3_ratio_error_pct, 0.1% max | 0.027 | 0.024 | 0.032 |
+| mdac_switches | mdac_switches.tcl | sides mirrored, Cs and Cf switches alike; stage 1 takes two slices | 2 962 | 212 | charge_injection.stage1_input_mv, 0.4 mV max | 0.084 | 0.068 | 0.103 |
+| bootstrap | bootstrap.tcl | boost capacitor's bottom plate on the driven node | 740 | 61 | bootstrap.vgs_end_v at 1.25 V, 1.37 V min | 1.473 | 1.424 | 1.509 |
+| | | | | | bootstrap.ron_ohm, 2100 ohm max | 761 | 869 | 737 |
+| comparator | comparator.tcl | input and reference fingers interdigitated on one axis, latch mirrored | 431 | 54 | comparator.error_plus_quarter_mv and error_minus_quarter_mv, 12 mV | 1.07, 1.07 | -7.32, 8.69 | 2.44, 0.29 |
+| comparator_flash | comparator.tcl | as comparator | 498 | 58 | comparator.error_plus_half_mv, error_zero_mv, error_minus_half_mv, 12 mV | 4.39, 1.46, -0.88 | -6.74, 0.88, 9.08 | 8.50, 1.86, -4.39 |
+
+The comparator rows are nominal thresholds without mismatch. The locked
+threshold rows, with 30 mismatch samples, run on the same extracted cells
+in signoff/lulpipe.toml. cap_ratio also prints the capacitance on each
+summing node besides its own Cs and Cf, wiring and the gate of the idle
+input pair: 46.3 to 47.7 fF for stage 1 and 67.5 to 84.9 fF for stage 2
+(cap_ratio.stage1_sum_extra_ff, stage2_sum_extra_ff), 43.4 to 46.1 fF for
+stage 3 and 69.3 to 75.3 fF for stage 4 (cap_ratio34).
+
+![drawn blocks](doc/drawn_blocks.png)
+
+From the left: core12, core34, mdac_switches, bootstrap, comparator and
+comparator_flash at one scale (make layout, then `$PYTHON_EXE
+layout/plot_layout.py`).
 
 The SNDR and linearity records come from a SystemVerilog real-number model
 (model/lulpipe_model.sv). At each corner the model bench
