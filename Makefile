@@ -64,6 +64,11 @@ unit: build/rtl/directed.vvp
 	$(PYTHON) tests/analysis_test.py
 
 # Both configurations run side by side; each log is printed when it ends.
+# A converter corner holds about 3.3 GB with the characterisation decks
+# beside it, so each configuration runs at most four jobs at once, which
+# keeps the two inside 24 GB.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 signoff: rtl layout
 	@echo "pending rows (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
@@ -71,7 +76,7 @@ signoff: rtl layout
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  ( $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	  pids="$$pids $$!"; \
 	done; \
 	wait $$pids; \
