@@ -19,8 +19,8 @@ common mode. Digital error correction aligns the stage decisions and adds
 them with overlap in a small synthesised block.
 
 The converter runs from 1.71 V to 1.89 V over -40 C to 125 C with a 1 V
-peak-to-peak differential full scale and dissipates 1.336 mW at
-typical conditions.
+peak-to-peak differential full scale and dissipates 1.385 mW at
+typical conditions (converter.power_mw, CI run of commit 258e902).
 
 2. Interface
 ============
@@ -137,11 +137,13 @@ for the references) and feed 10 uA into IBIAS.
 
 The table below gives every specification row and the main figures at the
 three corners. Each figure names its source. "Extracted" marks a bench that
-holds the drawn core12 as its capacitance-only extraction, with every other
-block as a schematic with junction areas and estimated wire loads.
-"Schematic" marks a bench without core12, and "model" the real-number model
-parameterised from the block runs at the same corner. All figures come from
-the CI run of commit 9496578 on 2026-12-21 (.ci/run in a fresh clone, signoff run of both configurations).
+holds drawn blocks (core12, core34, the bootstrap, the MDAC switch slice
+and the comparators) as their capacitance-only extractions, with the bias
+generator, the clock generator and the stage logic as schematics with
+junction areas and estimated wire loads. "Model" marks the real-number
+model parameterised from the block runs at the same corner. All figures
+come from the CI run of commit 258e902 on 2026-12-21 (.ci/run in a fresh
+clone, signoff run of both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -191,9 +193,9 @@ the CI run of commit 9496578 on 2026-12-21 (.ci/run in a fresh clone, signoff ru
    * - Power from every bench source (converter.power_mw)
      - 3.5 mW at tt
      - extracted
-     - 1.336 mW
-     -
-     -
+     - 1.385 mW
+     - 1.272 mW
+     - 1.558 mW
    * - Model against transistors on the ramp (converter.model_error_codes)
      - 1 code
      - model, extracted
@@ -203,39 +205,39 @@ the CI run of commit 9496578 on 2026-12-21 (.ci/run in a fresh clone, signoff ru
    * - Start-up after a 1 us supply ramp (startup.settle_cycles)
      - 20 cycles
      - extracted
-     - 7
      - 8
-     - 9
+     - 8
+     - 10
    * - Stage 1 residue error at the end of hold (residue.stage1_error_pct)
      - 0.25% FS
      - extracted
-     - 0.075%
-     - 0.104%
-     - 0.101%
+     - 0.076%
+     - 0.059%
+     - 0.117%
    * - Stage 1 settling to 0.25 mV (residue.stage1_settle_ns)
      - 40 ns
      - extracted
-     - 30.4 ns
-     - 32.7 ns
-     - 36.0 ns
+     - 33.2 ns
+     - 34.6 ns
+     - 38.6 ns
    * - Output common-mode drift, folded hold (residue.cm_drift_folded_mv)
      - 20 mV
      - extracted
-     - 7.4 mV
-     - 8.1 mV
-     - 8.8 mV
+     - 12.5 mV
+     - 14.0 mV
+     - 16.0 mV
    * - Output common-mode drift, telescopic hold (residue.cm_drift_telescopic_mv)
      - 20 mV
      - extracted
-     - 5.1 mV
-     - 6.8 mV
      - 10.7 mV
+     - 9.8 mV
+     - 17.0 mV
    * - Stage 1 held error on a 1.84 MHz sine, rms (model.tracking_error_rms_mv)
      - 1.57 mV
      - extracted
-     - 0.36 mV
-     - 0.26 mV
-     - 0.65 mV
+     - 0.38 mV
+     - 0.28 mV
+     - 0.67 mV
    * - OTA 1 DC gain, folded (ota_ac.gain_folded_db)
      - 64 dB
      - extracted
@@ -245,84 +247,85 @@ the CI run of commit 9496578 on 2026-12-21 (.ci/run in a fresh clone, signoff ru
    * - OTA 1 DC gain, telescopic (ota_ac.gain_telescopic_db)
      - 64 dB
      - extracted
-     - 70.7 dB
-     - 72.8 dB
-     - 66.2 dB
+     - 71.0 dB
+     - 73.1 dB
+     - 66.6 dB
    * - OTA 1 phase margin, folded (ota_ac.pm_folded_deg)
      - 60 deg
      - extracted
-     - 83.0 deg
-     - 86.8 deg
-     - 82.6 deg
+     - 84.0 deg
+     - 87.6 deg
+     - 83.6 deg
    * - OTA 1 phase margin, telescopic (ota_ac.pm_telescopic_deg)
      - 60 deg
      - extracted
      - 87.7 deg
-     - 92.3 deg
+     - 92.0 deg
      - 87.2 deg
    * - OTA 1 common-mode loop margin, folded (ota_ac.cm_pm_folded_deg)
      - 45 deg
      - extracted
-     - 78.6 deg
-     - 76.9 deg
-     - 79.6 deg
+     - 79.8 deg
+     - 77.6 deg
+     - 80.8 deg
    * - OTA 1 common-mode loop margin, telescopic (ota_ac.cm_pm_telescopic_deg)
      - 45 deg
      - extracted
-     - 83.1 deg
-     - 81.5 deg
-     - 83.7 deg
+     - 84.9 deg
+     - 82.6 deg
+     - 85.5 deg
    * - OTA 2 DC gain, folded and telescopic (ota_ac.gain_*_core34_db)
      - 64 dB
-     - schematic
-     - 68.3 / 69.6 dB
-     - 69.6 / 71.4 dB
-     - 65.0 / 65.5 dB
+     - extracted
+     - 68.5 / 70.7 dB
+     - 69.8 / 72.6 dB
+     - 65.3 / 66.3 dB
    * - OTA 2 phase margin, folded and telescopic (ota_ac.pm_*_core34_deg)
      - 60 deg
-     - schematic
-     - 86.3 / 88.4 deg
-     - 91.4 / 93.8 deg
-     - 85.9 / 87.8 deg
+     - extracted
+     - 85.8 / 88.4 deg
+     - 89.7 / 93.0 deg
+     - 85.6 / 88.0 deg
    * - SNDR, 1.838 MHz at -0.5 dBFS (model.sndr_db)
      - 46 dB, 48 dB stretch
      - model
-     - 49.33 dB
-     - 49.38 dB
+     - 49.35 dB
+     - 49.39 dB
      - 49.16 dB
    * - SFDR (model.sfdr_db)
      - 58 dB stretch
      - model
-     - 69.7 dB
-     - 68.8 dB
-     - 65.4 dB
+     - 67.9 dB
+     - 67.2 dB
+     - 65.0 dB
    * - ENOB (model.enob_bits)
      -
      - model
-     - 7.90
+     - 7.91
      - 7.91
      - 7.87
    * - DNL, sine histogram (model.dnl_lsb)
      -
      - model
-     - 0.08 LSB
-     - 0.08 LSB
-     - 0.18 LSB
+     - 0.09 LSB
+     - 0.11 LSB
+     - 0.14 LSB
    * - INL, sine histogram (model.inl_lsb)
      -
      - model
-     - 0.16 LSB
+     - 0.14 LSB
      - 0.12 LSB
-     - 0.24 LSB
+     - 0.27 LSB
    * - Input-referred noise, estimate (model.noise_estimate_uv)
      -
      - .noise estimate, extracted
-     - 225 uV
-     - 192 uV
-     - 273 uV
+     - 217 uV
+     - 185 uV
+     - 264 uV
 
-The comparator rows are untrimmed thresholds, mean plus and minus three
-sigma over 30 fixed-seed mismatch samples, against 60 mV either way.
+The comparator rows are untrimmed thresholds of the extracted cells, mean
+plus and minus three sigma over 30 fixed-seed mismatch samples, against
+60 mV either way.
 
 .. list-table::
    :header-rows: 1
@@ -332,25 +335,25 @@ sigma over 30 fixed-seed mismatch samples, against 60 mV either way.
      - ss_cold
      - ff_hot
    * - +Vref/4
-     - -17.3 to 15.5 mV
-     - -22.2 to 11.2 mV
-     - -17.8 to 20.1 mV
+     - -16.3 to 15.9 mV
+     - -23.7 to 10.7 mV
+     - -21.4 to 25.9 mV
    * - -Vref/4
-     - -18.4 to 18.6 mV
-     - -13.7 to 23.6 mV
-     - -26.8 to 22.5 mV
+     - -17.6 to 24.9 mV
+     - -10.6 to 28.1 mV
+     - -24.6 to 28.2 mV
    * - +Vref/2
-     - -18.6 to 25.2 mV
-     - -27.4 to 19.0 mV
-     - -18.9 to 37.6 mV
+     - -26.6 to 36.3 mV
+     - -40.4 to 29.6 mV
+     - -33.2 to 53.4 mV
    * - 0
-     - -17.5 to 19.4 mV
-     - -16.7 to 18.9 mV
-     - -24.7 to 28.0 mV
+     - -22.6 to 24.4 mV
+     - -20.4 to 21.7 mV
+     - -27.7 to 29.8 mV
    * - -Vref/2
-     - -23.9 to 19.2 mV
-     - -17.8 to 27.6 mV
-     - -38.0 to 23.4 mV
+     - -34.1 to 27.0 mV
+     - -22.2 to 33.5 mV
+     - -47.9 to 28.0 mV
 
 5. Dynamic performance and linearity
 ====================================
@@ -361,11 +364,11 @@ The model takes each stage's gain, DAC level and offset, the comparator
 thresholds, the tracking delay and odd-order tracking error of stage 1, and
 a seeded noise estimate (section 9) from the transistor runs of that
 corner. It does not hold the held error left after its fit
-(0.02 mV rms at stage 1's output) nor any mismatch.
+(0.03 mV rms at stage 1's output at ff_hot) nor any mismatch.
 
 .. figure:: spectrum.png
 
-   Output spectrum of the model at ff_hot (model bench, ff_hot, CI run of commit 9496578,
+   Output spectrum of the model at ff_hot (model bench, ff_hot, CI run of commit 258e902,
    model.sndr_db and model.sfdr_db).
 
 DNL and INL below come from a code histogram of a 2053-cycle sine of
@@ -374,7 +377,7 @@ Their noise is mostly the histogram's own count statistics.
 
 .. figure:: linearity.png
 
-   DNL and INL of the model at ff_hot (model bench, ff_hot, CI run of commit 9496578,
+   DNL and INL of the model at ff_hot (model bench, ff_hot, CI run of commit 258e902,
    model.dnl_lsb and model.inl_lsb).
 
 The model and the transistors convert the same 64-sample ramp in the
@@ -394,20 +397,44 @@ runs of their own.
 .. figure:: loop_gain.png
 
    Differential loop gain of OTA 1 on the extracted core12 in both
-   configurations at ff_hot (ota_ac bench, ff_hot, PLOT_RUN).
+   configurations at tt (ota_ac bench, tt, CI run of commit 258e902).
 
-The loop gain is flat at the OTA's gain times the feedback factor up to
-its dominant pole near 30 kHz and crosses unity near 37 MHz. As an
-independent check of the margins, each hold of the same deck's transient
-takes a 5 mV differential step at the loop break. A two-pole loop with a
-margin of 60 degrees overshoots by 8.7%, and one that does not overshoot
-has at least 76 degrees. The table below gives both measurements at every
-corner (ota_ac bench, CI_RUN).
+The loop gain is flat at the OTA's gain times the feedback factor (62 dB
+folded at tt) up to its dominant pole near 30 kHz and crosses unity near
+37 MHz. As an independent check of the margins, each hold of the same
+deck's transient takes a 20 mV differential step at the loop break. A
+two-pole loop with 60 degrees of margin overshoots by 8.7%, and one whose
+overshoot stays under 0.01% has at least 75 degrees. The table below gives
+the AC margin and the step's overshoot of each loop at every corner
+(ota_ac bench, CI run of commit 258e902).
 
-STEP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA 1, folded (pm_folded_deg, step_overshoot_folded_pct)
+     - 84.0 deg, 0%
+     - 87.6 deg, 0%
+     - 83.6 deg, 0%
+   * - OTA 1, telescopic
+     - 87.7 deg, 0%
+     - 92.0 deg, 0%
+     - 87.2 deg, 0%
+   * - OTA 2, folded
+     - 85.8 deg, 0%
+     - 89.7 deg, 0%
+     - 85.6 deg, 0%
+   * - OTA 2, telescopic
+     - 88.4 deg, 0%
+     - 93.0 deg, 0%
+     - 88.0 deg, 0%
 
 The closed-loop gain of stage 1 that the model fits in transient is
-GAIN_FIGURES.
+1.9990 at tt, 1.9983 at ss_cold and 1.9947 at ff_hot
+(model.stage1_gain).
 
 7. Stage 1 residue
 ==================
@@ -420,7 +447,7 @@ included.
 
 .. figure:: residue_transfer.png
 
-   Stage 1 residue transfer at ff_hot (model bench, ff_hot, CI run of commit 9496578).
+   Stage 1 residue transfer at ff_hot (model bench, ff_hot, CI run of commit 258e902).
 
 8. Drawn blocks
 ===============
@@ -443,7 +470,7 @@ inside one guard ring, with the latch mirrored about the same axis.
 Each cell has no DRC error in the kit's KLayout deck nor in Magic's full
 rules, matches its schematic in LVS and carries one row on itself alone.
 The table below gives them (signoff run of signoff/lulpipe_core.toml,
-CI run of commit 24e3c38, extracted, no mismatch).
+CI run of commit 258e902, extracted, no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -522,7 +549,7 @@ the charge that the whole array samples, and OTA 1 in the folded hold with
 its hold network, integrated from 1 kHz to 3 GHz and referred to the input
 by the stage gain. The model adds their root sum of squares at the input as
 seeded Gaussian noise. The later stages are left out. The table below gives
-the estimate.
+the estimate (model bench, CI run of commit 258e902).
 
 .. list-table::
    :header-rows: 1
@@ -534,15 +561,15 @@ the estimate.
    * - Stage 1 sampling network (noise_sampling_uv)
      - 127 uV
      - 104 uV
-     - 160 uV
+     - 159 uV
    * - OTA 1 in the folded hold (noise_ota_uv)
-     - 185 uV
-     - 161 uV
-     - 221 uV
+     - 176 uV
+     - 153 uV
+     - 210 uV
    * - Root sum of squares (noise_estimate_uv)
-     - 225 uV
-     - 192 uV
-     - 273 uV
+     - 217 uV
+     - 185 uV
+     - 264 uV
    * - kT/C of 424 fF a side, for comparison (noise_kt_c_check_uv)
      - 140 uV
      - 123 uV
@@ -635,16 +662,16 @@ published results (section 4, table 1) beside this converter's.
      - 49.2 dB at 1.838 MHz, worst corner
    * - SFDR
      - 55.8 dB
-     - 65.4 dB (model), worst corner
+     - 65.0 dB (model), worst corner
    * - DNL
      - 1.75 LSB (10-bit)
-     - 0.18 LSB (8-bit, model)
+     - 0.14 LSB (8-bit, model)
    * - INL
      - 1.95 LSB (10-bit)
-     - 0.24 LSB (8-bit, model)
+     - 0.27 LSB (8-bit, model)
    * - Power
      - 65 mW at 20 MS/s
-     - 1.336 mW at 10 MS/s (transistors, tt)
+     - 1.385 mW at 10 MS/s (transistors, tt)
 
 The original's DNL and INL are in LSB of its 10-bit scale, four times
 finer than this converter's LSB. Its SNR and SFDR were measured with a
@@ -669,7 +696,8 @@ The following changed, and why.
 - The common-mode feedback is sized against the drift that the original's
   conclusion blames for its lost linearity. Its output gates were widened
   until the refresh capacitors no longer slowed the differential settling,
-  and the output common mode drifts by at most 10.7 mV over a hold.
+  and the output common mode drifts by at most 17.0 mV over a hold with
+  the signal path drawn.
 - The comparator keeps the Lewis-Gray latch with its threshold set by the
   W2/W1 ratio of its four linear-region inputs, and forms the flash as well.
 - The correction logic is synthesised with the stock flow rather than drawn.

@@ -246,9 +246,9 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
        beside the steer_b-gated telescopic cascode switches. STEER flips
        after the stage 2 top plates open, which trapped 0.19 fC on the
        floating summing nodes. The cascode switches now sit behind the
-       vbnt cascodes, and the couplings read 0.167 fF and 0.166 fF
-       (doc/notes.rst).
-     - model.stage2_offset_mv at tt, ss_cold and ff_hot, CI_RUN
+       vbnt cascodes, and the couplings read 0.167 fF and 0.166 fF. Stage
+       2 now reads 0.06, 0.06 and 0.04 mV (doc/notes.rst).
+     - model.stage2_offset_mv at tt, ss_cold and ff_hot, CI run of commit 258e902
    * - G3
      - Stage 1's summing nodes extract to about 65 fF each against an 8 fF
        estimate, taken as most of the stage 1 gain error at ff_hot
@@ -261,7 +261,7 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
        Cf = 223 fF the excess over the estimate costs 0.007% of gain, so
        it is not what sets the gain error at ff_hot (doc/notes.rst).
        cap_ratio prints the summing-node capacitance besides Cs and Cf.
-     - cap_ratio.stage1_sum_extra_ff, CI_RUN
+     - cap_ratio.stage1_sum_extra_ff, CI run of commit 258e902
    * - G5
      - The comparator, the bootstraps and the MDAC switches take size
        parameters, which a layout and its LVS cannot.
@@ -270,7 +270,7 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
        (Vref/2), one bootstrap (every instance drives 4 um), one
        mdac_switches slice, of which stage 1 takes two in parallel. Each is
        drawn by its own script and matched in LVS.
-     - lvs of signoff/lulpipe_core.toml, CI_RUN
+     - lvs of signoff/lulpipe_core.toml, CI run of commit 258e902
    * - G6
      - The flow's worst hold slack at the fast library is 0.15 ns.
      - thin margin, unexplained
@@ -285,8 +285,10 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
        the signal path slows every transient.
      - CI over its limit on a small machine
      - CPU time of each bench at tt measured before and after drawing
-       (README, Run time). CI_TIME_FIX
-     - CI time in the README, CI_RUN
+       (README, Run time). Each configuration runs at most four jobs, to
+       stay inside 24 GB. CI took 76.6 minutes and 151 CPU minutes held
+       to two cores.
+     - CI time in the README, CI run of commit 258e902
    * - G8
      - The loop gain levels off at 44 to 45 dB below 1 MHz while the OTA
        reads 69.5 dB and the feedback factor is near 0.47.
@@ -295,6 +297,6 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
        on the extracted core the common-mode injection leaked into the
        summing-node difference. They now run apart, and the loop gain
        reads 62.4 dB at 1 kHz at tt. Each hold of the ota_ac transient
-       also takes a 5 mV differential step, whose overshoot bounds each
-       margin from below (doc/notes.rst).
-     - ota_ac, pm_* beside step_overshoot_* and step_pm_min_*, CI_RUN
+       also takes a 20 mV differential step, whose overshoot bounds each
+       margin from below: none overshoots at any corner (doc/notes.rst).
+     - ota_ac, pm_* beside step_overshoot_* and step_pm_min_*, CI run of commit 258e902

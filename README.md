@@ -132,57 +132,65 @@ where F is the number of flash bits set. The centre of code n lies at
 ## Results
 
 The figures below come from one run of `.ci/run` in a fresh clone (signoff
-run of signoff/lulpipe.toml and signoff/lulpipe_core.toml, commit 9496578,
+run of signoff/lulpipe.toml and signoff/lulpipe_core.toml, commit 258e902,
 2026-12-21), which ended with SIGNOFF PASS on both configurations. The
 corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff,
-1.89 V, 125 C). Every bench that holds core12 (converter, startup, residue,
-ota_ac and the model's characterisation) simulates its capacitance-only
-extraction, with every other block as a schematic with junction areas and
-estimated wire loads. signoff reports those rows as met "on the schematic",
-because the surrounding blocks are not drawn. Each figure is named
-BENCH.FIGURE as the bench prints it, and the model's figures come from the
-real-number model parameterised from block runs at the same corner.
+1.89 V, 125 C). Every drawn block (core12, core34, the bootstrap, the MDAC
+switch slice and both comparators) is simulated as its capacitance-only
+extraction in every bench that holds it. The bias generator, the clock
+generator and the stage logic stay schematics with junction areas and
+estimated wire loads, so signoff reports the rows of benches that hold
+them as met "on the schematic". Each figure is named BENCH.FIGURE as the
+bench prints it, and the model's figures come from the real-number model
+parameterised from block runs at the same corner.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| converter.ramp_error_codes, 64-sample ramp | 0 at tt, 1 elsewhere | core12 extracted | 0 | 0 | 0 |
-| converter.order_error_codes, 12 scrambled codes | 0 at tt, 1 elsewhere | core12 extracted | 0 | 0 | 0 |
-| converter.overrange_error_codes, +-0.6 V to 255 and 0 | 0 | core12 extracted | 0 | 0 | 0 |
-| converter.recovery_error_codes, code after each over-range | 0 at tt, 1 elsewhere | core12 extracted | 0 | 0 | 0 |
-| converter.power_mw | 3.5 mW at tt | core12 extracted | 1.336 | | |
-| converter.model_error_codes, model against transistors on the ramp | 1 code | model and core12 extracted | 0 | 0 | 0 |
-| startup.settle_cycles, all three OTAs | 20 cycles | core12 extracted | 7 | 8 | 9 |
-| residue.stage1_error_pct | 0.25% FS | extracted | 0.075 | 0.104 | 0.101 |
-| residue.stage1_settle_ns, to 0.25 mV | 40 ns (project) | extracted | 30.4 | 32.7 | 36.0 |
-| residue.cm_drift_folded_mv | 20 mV | extracted | 7.4 | 8.1 | 8.8 |
-| residue.cm_drift_telescopic_mv | 20 mV | extracted | 5.1 | 6.8 | 10.7 |
-| model.tracking_error_rms_mv, 1.84 MHz sine, 16 samples | 1.57 mV (project) | extracted | 0.36 | 0.26 | 0.65 |
+| converter.ramp_error_codes, 64-sample ramp | 0 at tt, 1 elsewhere | extracted | 0 | 0 | 0 |
+| converter.order_error_codes, 12 scrambled codes | 0 at tt, 1 elsewhere | extracted | 0 | 0 | 0 |
+| converter.overrange_error_codes, +-0.6 V to 255 and 0 | 0 | extracted | 0 | 0 | 0 |
+| converter.recovery_error_codes, code after each over-range | 0 at tt, 1 elsewhere | extracted | 0 | 0 | 0 |
+| converter.power_mw | 3.5 mW at tt | extracted | 1.385 | 1.272 | 1.558 |
+| converter.model_error_codes, model against transistors on the ramp | 1 code | model and extracted | 0 | 0 | 0 |
+| startup.settle_cycles, all three OTAs | 20 cycles | extracted | 8 | 8 | 10 |
+| residue.stage1_error_pct | 0.25% FS | extracted | 0.076 | 0.059 | 0.117 |
+| residue.stage1_settle_ns, to 0.25 mV | 40 ns (project) | extracted | 33.2 | 34.6 | 38.6 |
+| residue.cm_drift_folded_mv | 20 mV | extracted | 12.5 | 14.0 | 16.0 |
+| residue.cm_drift_telescopic_mv | 20 mV | extracted | 10.7 | 9.8 | 17.0 |
+| model.tracking_error_rms_mv, 1.84 MHz sine, 16 samples | 1.57 mV (project) | extracted | 0.38 | 0.28 | 0.67 |
 | ota_ac.gain_folded_db | 64 dB min | extracted | 69.5 | 70.7 | 66.6 |
-| ota_ac.gain_telescopic_db | 64 dB min | extracted | 70.7 | 72.8 | 66.2 |
-| ota_ac.pm_folded_deg | 60 deg min | extracted | 83.0 | 86.8 | 82.6 |
-| ota_ac.pm_telescopic_deg | 60 deg min | extracted | 87.7 | 92.3 | 87.2 |
-| ota_ac.cm_pm_folded_deg | 45 deg min | extracted | 78.6 | 76.9 | 79.6 |
-| ota_ac.cm_pm_telescopic_deg | 45 deg min | extracted | 83.1 | 81.5 | 83.7 |
-| ota_ac.gain_folded_core34_db | 64 dB min (project) | schematic | 68.3 | 69.6 | 65.0 |
-| ota_ac.gain_telescopic_core34_db | 64 dB min (project) | schematic | 69.6 | 71.4 | 65.5 |
-| ota_ac.pm_folded_core34_deg | 60 deg min (project) | schematic | 86.3 | 91.4 | 85.9 |
-| ota_ac.pm_telescopic_core34_deg | 60 deg min (project) | schematic | 88.4 | 93.8 | 87.8 |
-| ota_ac.cm_pm_folded_core34_deg | 45 deg min (project) | schematic | 78.6 | 77.2 | 79.2 |
-| ota_ac.cm_pm_telescopic_core34_deg | 45 deg min (project) | schematic | 82.6 | 80.8 | 83.1 |
-| model.sndr_db, 1.838 MHz at -0.5 dBFS, 4096 points | 46 dB min (48 dB stretch) | model | 49.33 | 49.38 | 49.16 |
-| model.sfdr_db | 58 dB stretch | model | 69.7 | 68.8 | 65.4 |
-| model.enob_bits | | model | 7.90 | 7.91 | 7.87 |
-| model.dnl_lsb, sine histogram | | model | 0.08 | 0.08 | 0.18 |
-| model.inl_lsb, sine histogram | | model | 0.16 | 0.12 | 0.24 |
-| model.noise_estimate_uv, input-referred (.noise estimate) | | extracted | 225 | 192 | 273 |
-| cap_ratio.stage1_ratio_error_pct, Cs/Cf - 1 | 0.1% (project) | extracted | 0.012 | 0.010 | 0.013 |
+| ota_ac.gain_telescopic_db | 64 dB min | extracted | 71.0 | 73.1 | 66.6 |
+| ota_ac.pm_folded_deg | 60 deg min | extracted | 84.0 | 87.6 | 83.6 |
+| ota_ac.pm_telescopic_deg | 60 deg min | extracted | 87.7 | 92.0 | 87.2 |
+| ota_ac.cm_pm_folded_deg | 45 deg min | extracted | 79.8 | 77.6 | 80.8 |
+| ota_ac.cm_pm_telescopic_deg | 45 deg min | extracted | 84.9 | 82.6 | 85.5 |
+| ota_ac.gain_folded_core34_db | 64 dB min (project) | extracted | 68.5 | 69.8 | 65.3 |
+| ota_ac.gain_telescopic_core34_db | 64 dB min (project) | extracted | 70.7 | 72.6 | 66.3 |
+| ota_ac.pm_folded_core34_deg | 60 deg min (project) | extracted | 85.8 | 89.7 | 85.6 |
+| ota_ac.pm_telescopic_core34_deg | 60 deg min (project) | extracted | 88.4 | 93.0 | 88.0 |
+| ota_ac.cm_pm_folded_core34_deg | 45 deg min (project) | extracted | 80.9 | 78.5 | 81.5 |
+| ota_ac.cm_pm_telescopic_core34_deg | 45 deg min (project) | extracted | 85.5 | 82.9 | 85.8 |
+| model.sndr_db, 1.838 MHz at -0.5 dBFS, 4096 points | 46 dB min (48 dB stretch) | model | 49.35 | 49.39 | 49.16 |
+| model.sfdr_db | 58 dB stretch | model | 67.9 | 67.2 | 65.0 |
+| model.enob_bits | | model | 7.91 | 7.91 | 7.87 |
+| model.dnl_lsb, sine histogram | | model | 0.09 | 0.11 | 0.14 |
+| model.inl_lsb, sine histogram | | model | 0.14 | 0.12 | 0.27 |
+| model.stage2_offset_mv, at stage 2's output | | extracted | 0.06 | 0.06 | 0.04 |
+| model.noise_estimate_uv, input-referred (.noise estimate) | | extracted | 217 | 185 | 264 |
+
+The ota_ac bench also steps each of the four loops by 20 mV in its
+transient. None of them overshoots at any corner
+(ota_ac.step_overshoot_*_pct), which a two-pole loop does only with at
+least 75 degrees of margin (ota_ac.step_pm_min_*_deg), in line with the
+AC margins above.
 
 The correction logic has no corner of its own. Its self-checking bench
 (logic.failures) and its Icarus reset test (logic.unknown_outputs) read 0
 and 0, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no
 violation (flow.route_violations 0). With a 5% derate its worst setup and
 hold slack are 18.9 ns and 0.62 ns at the slow library and 19.5 ns and
-0.15 ns at the fast one.
+0.15 ns at the fast one. The worst hold path is a flip-flop to flip-flop
+stage of the alignment register, and the datasheet says why it holds.
 
 The drift rows read the output common mode from 6 ns after the start of
 each hold to its end. The first nanoseconds hold the charge that the
@@ -190,91 +198,101 @@ output bootstraps and the MDAC switches take from the outputs, which the
 common-mode loop removes within a few of its 2.5 ns time constants. The
 excursion from VCM over the whole hold, that kick included, is printed by
 the residue bench as residue.cm_excursion_folded_mv and
-residue.cm_excursion_telescopic_mv and has no row. The tracking row follows
-from the 48 dB stretch SNDR. Its derivation is given beside the row in
-signoff/lulpipe.toml.
+residue.cm_excursion_telescopic_mv (89 to 107 mV) and has no row. With
+the drawn bootstraps and switches the drift rows rose from 5 to 11 mV to
+10 to 17 mV, and stage 1 settling at ff_hot from 36.0 to 38.6 ns. The
+tracking row follows from the 48 dB stretch SNDR. Its derivation is given
+beside the row in signoff/lulpipe.toml.
 
-The drawn core (signoff/lulpipe_core.toml, kind analog) has no DRC error
-in the kit's KLayout deck nor in Magic's full rules, matches its schematic
-in LVS, covers 28 606 um2 (157.4 um by 181.7 um) and carries 1722 fF of
-extracted wiring. Its stage 1 array extracts to 223.05 fF of Cs and
-223.07 fF of Cf a side. The four planted faults are caught: a stage 1 Cs
-unit wired to the other side's plate fails LVS, a vbpc bias device drawn
-one and a half times too wide fails ota_gain_folded, a vbnc bias device
-drawn ten times too wide fails the model's SNDR row, and one alignment
-register too few fails the logic bench.
+The five planted faults are caught: a stage 1 Cs unit wired to the other
+side's plate fails LVS, a 20 um stub on one latch output of the stage
+comparator fails the comparator's own threshold row while LVS still
+matches, a vbpc bias device drawn one and a half times too wide fails
+ota_gain_folded, a vbnc bias device drawn ten times too wide fails the
+model's SNDR row, and one alignment register too few fails the logic
+bench.
 
 The comparator thresholds are untrimmed, as mean plus and minus three sigma
 over 30 fixed-seed mismatch samples, in mV of differential input, against a
-limit of 60 mV either way (comparator.error_*_mv, schematic, same run).
+limit of 60 mV either way (comparator.error_*_mv, same run). The
+comparators are the extracted cells, loaded by their logic slices as
+schematics.
 
 | Threshold | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| +Vref/4 | -17.3 to 15.5 | -22.2 to 11.2 | -17.8 to 20.1 |
-| -Vref/4 | -18.4 to 18.6 | -13.7 to 23.6 | -26.8 to 22.5 |
-| +Vref/2 | -18.6 to 25.2 | -27.4 to 19.0 | -18.9 to 37.6 |
-| 0 | -17.5 to 19.4 | -16.7 to 18.9 | -24.7 to 28.0 |
-| -Vref/2 | -23.9 to 19.2 | -17.8 to 27.6 | -38.0 to 23.4 |
+| +Vref/4 | -16.3 to 15.9 | -23.7 to 10.7 | -21.4 to 25.9 |
+| -Vref/4 | -17.6 to 24.9 | -10.6 to 28.1 | -24.6 to 28.2 |
+| +Vref/2 | -26.6 to 36.3 | -40.4 to 29.6 | -33.2 to 53.4 |
+| 0 | -22.6 to 24.4 | -20.4 to 21.7 | -27.7 to 29.8 |
+| -Vref/2 | -34.1 to 27.0 | -22.2 to 33.5 | -47.9 to 28.0 |
 
 The slowest decision at 1 mV of overdrive over those samples
-(comparator.decision_ns) is 1.22 ns at tt, 2.79 ns at ss_cold and 0.89 ns
-at ff_hot, against the 5 ns of the budget.
+(comparator.decision_ns) is 1.54 ns at tt, 3.79 ns at ss_cold and 1.09 ns
+at ff_hot, against the 5 ns of the budget. The drawn flash comparator
+keeps 6.6 mV to the limit at +Vref/2 and ff_hot, where the schematic
+with its wire-load estimate kept 22 mV. Its tails and outputs carry 6.8
+and 3.4 fF of wiring. With those halved on the same samples the figure
+moved only from 53.4 to 49.8 mV, so the rest of the spread comes from the
+devices (doc/notes.rst).
 
 Outside CI, `make crossings` ran the short benches at four more corners
 and the whole converter at ff, 1.71 V, 125 C, and `make mismatch` ran the
 converter over ten seeds. doc/sweeps.rst records both with every miss.
-The crossings record predates the 20% rise of the OTA currents
-(doc/notes.rst) and the stage logic split; of it only the residue bench
-was run again on commit 9496578, and every residue row holds at the four
-crossings, stage 1 settling at ss_hot with 0.1 ns to spare. The mismatch record (commit 9496578) stands in signoff/pending:
-five of the ten seeds move ramp codes, seed 3 by two and seed 5 by three
-codes, because the OTA offset is not cancelled.
+Both records predate the drawn signal path (commit 9496578 and earlier),
+and neither was run again on it. The mismatch record stands in
+signoff/pending: five of the ten seeds move ramp codes, seed 3 by two and
+seed 5 by three codes, because the OTA offset is not cancelled.
 
 doc/datasheet.rst gives the converter as a datasheet, with the spectrum,
 DNL and INL at the worst corner, the OTA's loop gain, the stage 1 residue
-transfer, the drawn core and the noise estimate.
+transfer, the drawn blocks and the noise estimate.
 
 `signoff run --release` was tried on both configurations in a fresh clone
-of commit 284d826, and both ended with SIGNOFF PASS: every locked row is
-met, the four planted faults are caught, and no item that signoff judges
-stands in signoff/pending. It was not repeated on commit 9496578, whose
-two CI runs above ended with SIGNOFF PASS on both configurations. The
-project's own rows (mismatch_offset, see above, and ci_time_8_cores, see
-Run time) stay listed there, and no release has been cut.
+of commit 284d826, and both ended with SIGNOFF PASS. It was not repeated
+on the drawn signal path. The project's own rows (mismatch_offset, see
+above, and the run-time rows, see Run time) stay listed in
+signoff/pending, and no release has been cut.
 
 ### Run time
 
-The CI run above (commit 9496578, 8 cores, both configurations side by
-side) took 2082 s of wall time and 176.3 minutes of CPU time (174.5 user,
-1.9 system, from the shell's `times` at the end of .ci/run). Under that
-load the converter bench took 21.6 to 24.9 minutes a corner (its
-characterisation runs beside the transistor deck), start-up 6.2 to 7.0,
-the model bench 5.9 to 6.5, the comparator about 7 a corner for 30
-samples (0.2 to 0.7 minutes a sample), residue 2.0 to 3.3, ota_ac 1.8 to
-2.3 and the flow 5.2. The planted faults took 566 s after the rows, most
-of it the model fault, which reruns the model bench at every corner.
+Each configuration runs at most four jobs at once (Makefile,
+SIGNOFF_JOBS), because a converter corner holds about 3.3 GB with the
+characterisation decks beside it. With six or eight at once two CI runs
+side by side ran out of the machine's 24 GB.
 
-A second run of `.ci/run` in a fresh clone of the same commit, held to two
-cores by `taskset -c 0,1` with no other simulation on the machine, ended with
-SIGNOFF PASS on both configurations after 5631 s (94 minutes) of wall
-time and 184.4 minutes of CPU time: the rows took 4640 s and the faults
-975 s. A machine of 2 cores therefore ends CI 26 minutes inside its 120,
-and inside the plan's line of 100 minutes.
+The CI run above (commit 258e902) was held to six cores by `taskset -c
+2-7`, while a second run of the same commit held the other two. It took
+1733 s (28.9 minutes) of wall time and 110.4 minutes of CPU time (109.5
+user, 0.9 system, from the shell's `times` at the end of .ci/run). The
+second run, held to two cores by `taskset -c 0,1`, ended with SIGNOFF PASS
+on both configurations after 4598 s (76.6 minutes) of wall time and 150.9
+minutes of CPU time: the rows took 3530 s and the faults 1035 s. For its
+first 29 minutes the six-core run, and for 26 more the bench timings below,
+ran on the other cores. No
+8-core run was made since the signal path was drawn. The last one
+(commit 084245c, before drawing) took 1904 s.
 
-A third run, in a fresh clone of commit 084245c (which changes only
-documents, plots, signoff/pending and the mismatch recipe of the Makefile
-after 9496578), ended with SIGNOFF PASS on both configurations and the
-same row figures after 1904 s on 8 cores and 174.5 minutes of CPU time.
+The table below gives the CPU time of each bench at tt, one process a
+bench, before the signal path was drawn (commit f31b449, core12 drawn)
+and after (commit 258e902). Both sets ran with other simulations on the
+machine, so they are indicative, and the converter before drawing ran
+without its cosim image, which leaves the transistor deck's time
+unchanged.
 
-Against the plan's budget of 190 CPU minutes, about 30 minutes on 8 cores
-and under 100 on 2, the CPU time and the 2-core time are met and the
-8-core time is 32 to 35 minutes. One converter corner (22 to 25 minutes
-under load) followed by the model fault sets the 8-core time; splitting
-the converter deck across cores would shorten it only by adding warm-up
-cycles, and so CPU time, to the 2-core run, which is the harder bound. It
-stands in signoff/pending as ci_time_8_cores. The savings that brought CI
-here from 45 minutes and 238 CPU minutes (commit 284d826) are in
-doc/notes.rst: the stage logic split and the 5 ns step bound.
+| Bench at tt | Before drawing (s) | Drawn (s) |
+| --- | --- | --- |
+| converter, with its characterisation | 1234 | 1365 |
+| model | 322 | 351 |
+| startup | 216 | 300 |
+| comparator, 30 samples | 213 | 302 |
+| ota_ac | 61 | 144 |
+| residue | 75 | 98 |
+| charge_injection, bootstrap, cap_ratio, cap_ratio34, comparator (lulpipe_core) | | 61, 9, 6, 5, 9 |
+
+Extraction adds devices (a multi-finger or m-multiplied device becomes
+one device a finger) and parsing time to every deck. ota_ac also grew
+because its differential and common-mode injections now run apart, twice
+the AC runs.
 
 ## Commands
 
@@ -289,7 +307,7 @@ in signoff/pending.
 
 | Command | What it does |
 | --- | --- |
-| `make layout` | draws core12 from layout/core12.tcl into build/layout/core12.gds |
+| `make layout` | draws every drawn cell from its script in layout/ into build/layout/CELL.gds |
 | `make sim` | whole converter at typical, prints the 64 ramp codes with their ideal values |
 | `make flow` | the correction logic through the stock OpenROAD flow (flow/run.sh), prints its violations and slack |
 | `make test` | what CI runs: builds the RTL and the layout, runs the directed test of the correction logic, the known-answer test of the tracking fit and the tests of analysis/ (each prints its passed and failed cases), then `signoff run` on both configurations in signoff/ side by side |
@@ -298,5 +316,5 @@ in signoff/pending.
 | `make plots` | the datasheet's plots from a finished `make test` (doc/plot_datasheet.py, matplotlib from PyPI in a venv under build/) |
 
 `.ci/run` installs what is missing and calls `make test`. The picture of
-the layout is made by `$PYTHON_EXE layout/plot_layout.py` after `make
-layout`.
+the drawn blocks is made by `$PYTHON_EXE layout/plot_layout.py` after
+`make layout`.
