@@ -49,7 +49,7 @@ and estimated wire loads.
 The table below lists the drawn cells with the matching each one needs and
 its row on the block alone. Every cell has no DRC error in the kit's
 KLayout deck nor in Magic's full rules and matches its schematic in LVS
-(signoff run of signoff/lulpipe_core.toml in the CI run of commit 24e3c38,
+(signoff run of signoff/lulpipe_core.toml in the CI runs of commit 258e902,
 2026-12-21). Wiring is the extraction's capacitance (CELL.wiring_fF).
 
 | Cell | Script | Matching | Area (um2) | Wiring (fF) | Row on the block alone | tt | ss_cold | ff_hot |
@@ -268,9 +268,18 @@ second run, held to two cores by `taskset -c 0,1`, ended with SIGNOFF PASS
 on both configurations after 4598 s (76.6 minutes) of wall time and 150.9
 minutes of CPU time: the rows took 3530 s and the faults 1035 s. For its
 first 29 minutes the six-core run, and for 26 more the bench timings below,
-ran on the other cores. No
-8-core run was made since the signal path was drawn. The last one
-(commit 084245c, before drawing) took 1904 s.
+ran on the other cores.
+
+A third run, in a fresh clone of commit b9f67d5 (which changes only
+documents, plots and signoff/pending after 258e902), on all eight cores
+with nothing else on the machine, ended with SIGNOFF PASS on both
+configurations after 2501 s (41.7 minutes) of wall time and 172.2 minutes
+of CPU time (171.0 user, 1.2 system). The same work took 110 CPU minutes
+in the six-core run, so CPU time on this machine varies by more than half
+with what else runs on it, and these figures are single readings. The
+8-core time misses the plan's aim of about 30 minutes and stands in
+signoff/pending as ci_time_8_cores. The 2-core time (76.6 minutes) and the
+CPU time meet the plan's 100 minutes and 190 CPU minutes.
 
 The table below gives the CPU time of each bench at tt, one process a
 bench, before the signal path was drawn (commit f31b449, core12 drawn)
