@@ -118,14 +118,7 @@ foreach {index tracks} $channels {
 
 # ------------------------------------------------------------------ ports
 foreach net {src gate ph ph_b vdd vss} {
-    set index 0
-    set y [track $index $net]
-    foreach entry $pins {
-        lassign $entry channel pinnet x
-        if {$channel == $index && $pinnet eq $net} break
-    }
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    label $net c metal2
+    label_on_track $net 0
 }
 
 # ------------------------------------------------------------------ write

@@ -382,6 +382,18 @@ proc core_wiring {spinesides} {
     }
 }
 
+# Label a net on its track in a channel, at the first pin it has there.
+proc label_on_track {net index} {
+    global pins
+    set y [track $index $net]
+    foreach entry $pins {
+        lassign $entry channel pinnet x
+        if {$channel == $index && $pinnet eq $net} break
+    }
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    label $net c metal2
+}
+
 # Label each port on its spine, or on its first track where it has none.
 # Bottom-plate nets are labelled by the array.
 proc label_ports {ports} {
@@ -394,14 +406,7 @@ proc label_ports {ports} {
             rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
             label $net c metal3
         } else {
-            set index [lindex [dict get $seen $net] 0]
-            set y [track $index $net]
-            foreach entry $pins {
-                lassign $entry channel pinnet x
-                if {$channel == $index && $pinnet eq $net} break
-            }
-            rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            label $net c metal2
+            label_on_track $net [lindex [dict get $seen $net] 0]
         }
     }
 }

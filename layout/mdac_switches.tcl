@@ -283,14 +283,7 @@ foreach net $ports {
         rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
         label $net c metal3
     } else {
-        set index [lindex [dict get $seen $net] 0]
-        set y [track $index $net]
-        foreach entry $pins {
-            lassign $entry channel pinnet x
-            if {$channel == $index && $pinnet eq $net} break
-        }
-        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        label $net c metal2
+        label_on_track $net [lindex [dict get $seen $net] 0]
     }
 }
 
