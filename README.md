@@ -275,10 +275,14 @@ documents, plots and signoff/pending after 258e902), on all eight cores
 with nothing else on the machine, ended with SIGNOFF PASS on both
 configurations after 2501 s (41.7 minutes) of wall time and 172.2 minutes
 of CPU time (171.0 user, 1.2 system). The same work took 110 CPU minutes
-in the six-core run, so CPU time on this machine varies by more than half
-with what else runs on it, and these figures are single readings. The
-8-core time misses the plan's aim of about 30 minutes and stands in
-signoff/pending as ci_time_8_cores. The 2-core time (76.6 minutes) and the
+in the six-core run. A fourth run, of commit 9c01abf (one drawing
+procedure shared, cell geometry unchanged), on all eight cores alone,
+ended with SIGNOFF PASS on both configurations after 1527 s (25.5
+minutes) and 100.7 minutes of CPU time. CPU time on this machine
+therefore varies by more than half from run to run, and the two 8-core
+readings, 41.7 and 25.5 minutes, lie either side of the plan's aim of
+about 30 minutes. The row ci_time_8_cores stays in signoff/pending until
+the aim holds in repeated runs. The 2-core time (76.6 minutes) and the
 CPU time meet the plan's 100 minutes and 190 CPU minutes.
 
 The table below gives the CPU time of each bench at tt, one process a
