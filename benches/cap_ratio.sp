@@ -8,7 +8,7 @@ lulpipe cap_ratio: Cs to Cf ratio of both stage arrays in core12
 * included, which is what sets the residue gain. A ratio error e moves the
 * stage 1 residue by e (Vin - D Vref), at most 0.375 V times e.
 
-xcore sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
+xcore sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 0 0 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + outp outn cmfb_in cmfb_out steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb
 + vbp vbpc vbn vbnc vbnt vdd 0 core12
 

@@ -18,7 +18,7 @@ lulpipe charge_injection: stage 1 summing-node charge at the end of sampling
 * vdiff is repeated in the control block.
 
 * --------------------------------------------------------------- devices
-xcore sp sn b1p b2p bfp b1n b2n bfn sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
+xcore sp sn b1p b2p bfp b1n b2n bfn 0 0 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + outp outn cmfb_in cmfb_out steer steer_b cphi1l cphi1l_b cphi2l cphi2l_b vcm vbias_cmfb
 + vbp vbpc vbn vbnc vbnt vdd 0 core12
 

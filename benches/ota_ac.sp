@@ -147,7 +147,7 @@ rlat  lat  latch   50
 * ==========================================================================
 * OTA 1: core12 with stages 1 and 2, stage 3 as the load
 * ==========================================================================
-xcore_12 sp1_12 sn1_12 b1p1_12 b2p1_12 bfp1_12 b1n1_12 b2n1_12 bfn1_12
+xcore_12 sp1_12 sn1_12 b1p1_12 b2p1_12 bfp1_12 b1n1_12 b2n1_12 bfn1_12 vss vss
 + sp2_12 sn2_12 b1p2_12 b2p2_12 bfp2_12 b1n2_12 b2n2_12 bfn2_12
 + outp_12 outn_12 cmfb_in_12 cmfb_out_12 steer steer_b phi1l phi1l_b phi2l phi2l_b
 + vcm vbias_cmfb vbp vbpc vbn vbnc vbnt vdd vss core12

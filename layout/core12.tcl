@@ -152,7 +152,8 @@ set bottoms {
 
 # One summing track per net between the active rows, with a vss shield
 # along each row. Every track spans all active columns, so each row couples
-# to it through equal Cs and Cf. No bottom-plate wire enters this gap.
+# to it through equal Cs and Cf. No wire of the array's bottom plates
+# enters this gap.
 set shields [list [expr {[unity 1] + $unith + $margin + 0.2}] [expr {[unity 2] - $margin - 0.2}]]
 foreach net $sumnets index {1 2 3 4} {
     set sumy($net) [expr {[lindex $shields 0] + $index * $sumpitch}]
@@ -260,6 +261,42 @@ foreach column {0 13} {
     foreach row {1 2} {
         hwire metal4 [expr {$cx - $mirror * 2.5}] [expr {$cx + $mirror * 3.2}] [unitcy $row] 0.5
     }
+}
+
+# ------------------------------------------------------------ offset trim
+# Each trim plate sits at one end of the summing tracks, between the
+# shields, with trimp at the left end of sp1 (the lowest track) and trimn
+# at the right end of sn1 (the highest). The two are point images about
+# the array centre, as the tracks are. The top plate joins the end of its
+# track on metal4, so the summing node gains almost no wire. The kit draws
+# the 2 x 2 um plate on 3.86 x 2.4 um of metal3.
+foreach {net sum mirror} {trimp sp1 1 trimn sn1 -1} {
+    set trackend [expr {$axis - $mirror * ($arrayw / 2.0 - $unitw - $colgap)}]
+    set shield   [lindex $shields [expr {$mirror < 0}]]
+    set cx       [expr {$trackend - $mirror * ($margin + 1.93)}]
+    set cy       [expr {$shield + $mirror * ($margin + 1.4)}]
+    place c$net sky130_fd_pr__cap_mim_m3_1 [expr {$cx - 1.93}] [expr {$cy - 1.2}] w 2 l 2
+    if {$mirror > 0} {
+        select cell c$net
+        sideways
+        select clear
+    }
+
+    set topx [expr {$cx + $mirror * 0.73}]
+    set viax [expr {$trackend + $mirror * 0.2}]
+    via3 $viax $sumy($sum)
+    rect metal4 [expr {$topx - 1.0}] $cy [expr {$topx + 1.0}] [expr {$sumy($sum) - $mirror * 0.2}]
+    hwire metal4 $topx [expr {$viax + $mirror * 0.2}] $sumy($sum) 0.2
+
+    # Bottom plate out under the dummy column. It crosses the Cf links on
+    # metal4, which halves its coupling to them.
+    set stepx  [expr {$axis - $mirror * ($arrayw / 2.0 - 1.1)}]
+    set labelx [expr {$axis - $mirror * ($arrayw / 2.0 + 0.6 + 3 * $bpitch)}]
+    hwire metal3 $stepx [expr {$cx - $mirror * 1.63}] $cy 0.2
+    via3 $stepx $cy
+    hwire metal4 $labelx $stepx $cy 0.2
+    rect metal4 [expr {$labelx - 0.2}] [expr {$cy - 0.2}] [expr {$labelx + 0.2}] [expr {$cy + 0.2}]
+    label $net c metal4
 }
 
 # ----------------------------------------------------------------- wiring
