@@ -13,15 +13,19 @@ xclk phi1 phi2 phi1e phi1e_b phi2e phi2e_b phi1l phi1l_b phi2l phi2l_b
 + steer steer_b latch_odd latch_even vdd vss clock_gen
 xbias ibias vbp vbpc vbn vbnc vbnt vcmi_p vcmi_n vbias_cmfb vdd vss bias_gen
 
-* stage 1 input
-xbinp vinp gin1p phi2l phi2l_b vdd vss bootstrap
-xbinn vinn gin1n phi2l phi2l_b vdd vss bootstrap
+* stage 1 input and offset trim, calibration off and trim code 0
+xcal vinp vinn vcm gin1p gin1n gcal b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 cmp1p cmp1n
++ vss phi2l_b phin phin_b phcal phcal_b vdd vss cal_input
+xbinp vinp gin1p phin phin_b vdd vss bootstrap
+xbinn vinn gin1n phin phin_b vdd vss bootstrap
+xbcal vcm  gcal  phcal phcal_b vdd vss bootstrap
+xtrim trim1p trim1n vss vss vss vss vss vss vrefn phi1l phi2l vdd vss offset_trim
 
 * stages 1 and 2
-xcore1 sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
+xcore1 sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 trim1p trim1n sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + out1p out1n cmfb1 cmfb1 steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb
 + vbp vbpc vbn vbnc vbnt vdd vss core12
-xpair1 vinp vinn gin1p gin1n out1p out1n gin3p gin3n
+xpair1 vinp vinn gin1p gin1n cmp1p cmp1n out1p out1n gin3p gin3n
 + sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + vcmi_p vcmi_n vrefp vrefn
 + phi1e phi1e_b phi2e phi2e_b phi1l phi1l_b phi2l phi2l_b latch_odd latch_even

@@ -37,8 +37,10 @@ vinn inn_src 0 pwl(0 0 {tramp} {vcm_level - 0.05})
 rinp inp_src vinp 50
 rinn inn_src vinn 50
 
+* calibration off, trim code 0
 xadc vdd 0 vinp vinn vrefp vrefn vcm ibias phi1 phi2
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 lulpipe
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
++ 0 0 0 0 0 0 0 lulpipe
 
 * the correction logic's input bridges
 cdec0  d0  0 5f

@@ -4,6 +4,7 @@
 
 .subckt lulpipe vdd vss vinp vinn vrefp vrefn vcm ibias phi1 phi2
 + dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13 dec14
++ calsel off0 off1 off2 off3 off4 off5
 
 * ------------------------------------------------------- clocks and bias
 xclk phi1 phi2 phi1e phi1e_b phi2e phi2e_b phi1l phi1l_b phi2l phi2l_b
@@ -11,13 +12,19 @@ xclk phi1 phi2 phi1e phi1e_b phi2e phi2e_b phi1l phi1l_b phi2l phi2l_b
 xbias ibias vbp vbpc vbn vbnc vbnt vcmi_p vcmi_n vbias_cmfb vdd vss bias_gen
 
 * ------------------------------------------------------ stage 1 input
-xbinp vinp gin1p phi2l phi2l_b vdd vss bootstrap
-xbinn vinn gin1n phi2l phi2l_b vdd vss bootstrap
+xcal vinp vinn vcm gin1p gin1n gcal b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 cmp1p cmp1n
++ calsel phi2l_b phin phin_b phcal phcal_b vdd vss cal_input
+xbinp vinp gin1p phin phin_b vdd vss bootstrap
+xbinn vinn gin1n phin phin_b vdd vss bootstrap
+xbcal vcm  gcal  phcal phcal_b vdd vss bootstrap
+
+* ------------------------------------------------ stage 1 offset trim
+xtrim trim1p trim1n off0 off1 off2 off3 off4 off5 vrefn phi1l phi2l vdd vss offset_trim
 
 * ---------------------------------------------------- stages 1 and 2
-xcore1 sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
+xcore1 sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 trim1p trim1n sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + out1p out1n cmfb1 cmfb1 steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb vbp vbpc vbn vbnc vbnt vdd vss core12
-xpair1 vinp vinn gin1p gin1n out1p out1n gin3p gin3n
+xpair1 vinp vinn gin1p gin1n cmp1p cmp1n out1p out1n gin3p gin3n
 + sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1 sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + vcmi_p vcmi_n vrefp vrefn
 + phi1e phi1e_b phi2e phi2e_b phi1l phi1l_b phi2l phi2l_b latch_odd latch_even
@@ -26,7 +33,7 @@ xpair1 vinp vinn gin1p gin1n out1p out1n gin3p gin3n
 * ---------------------------------------------------- stages 3 and 4
 xcore2 sp3 sn3 b1p3 b2p3 bfp3 b1n3 b2n3 bfn3 sp4 sn4 b1p4 b2p4 bfp4 b1n4 b2n4 bfn4
 + out2p out2n cmfb2 cmfb2 steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb vbp vbpc vbn vbnc vbnt vdd vss core34
-xpair2 out1p out1n gin3p gin3n out2p out2n gin5p gin5n
+xpair2 out1p out1n gin3p gin3n out1p out1n out2p out2n gin5p gin5n
 + sp3 sn3 b1p3 b2p3 bfp3 b1n3 b2n3 bfn3 sp4 sn4 b1p4 b2p4 bfp4 b1n4 b2n4 bfn4
 + vcmi_p vcmi_n vrefp vrefn
 + phi1e phi1e_b phi2e phi2e_b phi1l phi1l_b phi2l phi2l_b latch_odd latch_even
@@ -35,7 +42,7 @@ xpair2 out1p out1n gin3p gin3n out2p out2n gin5p gin5n
 * ---------------------------------------------------- stages 5 and 6
 xcore3 sp5 sn5 b1p5 b2p5 bfp5 b1n5 b2n5 bfn5 sp6 sn6 b1p6 b2p6 bfp6 b1n6 b2n6 bfn6
 + out3p out3n cmfb3 cmfb3 steer steer_b phi1l phi1l_b phi2l phi2l_b vcm vbias_cmfb vbp vbpc vbn vbnc vbnt vdd vss core34
-xpair3 out2p out2n gin5p gin5n out3p out3n gin7p gin7n
+xpair3 out2p out2n gin5p gin5n out2p out2n out3p out3n gin7p gin7n
 + sp5 sn5 b1p5 b2p5 bfp5 b1n5 b2n5 bfn5 sp6 sn6 b1p6 b2p6 bfp6 b1n6 b2n6 bfn6
 + vcmi_p vcmi_n vrefp vrefn
 + phi1e phi1e_b phi2e phi2e_b phi1l phi1l_b phi2l phi2l_b latch_odd latch_even

@@ -5,7 +5,7 @@
 * The odd stage samples vinp/vinn in PHI2 and holds in PHI1; the even stage
 * samples the OTA output in PHI1 and holds in PHI2.
 
-.subckt stage_pair vinp vinn gsp_in gsn_in outp outn gnp gnn
+.subckt stage_pair vinp vinn gsp_in gsn_in cmp_inp cmp_inn outp outn gnp gnn
 + sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1
 + sp2 sn2 b1p2 b2p2 bfp2 b1n2 b2n2 bfn2
 + vcmi_p vcmi_n vrefp vrefn
@@ -25,8 +25,10 @@ xbs2n outn gnn phi2l phi2l_b vdd vss bootstrap
 xbstop vcmi_n gtop2 phi1e phi1e_b vdd vss bootstrap
 
 * ------------------------------------------------------------ odd stage
-xcmp1 vinp vinn vrefn vrefp latch_odd c1p c1n vdd vss comparator
-xcmp2 vinp vinn vrefp vrefn latch_odd c2p c2n vdd vss comparator
+* Stage 1's comparators sit behind the calibration input's switches, so
+* cmp_inp and cmp_inn are ports of their own.
+xcmp1 cmp_inp cmp_inn vrefn vrefp latch_odd c1p c1n vdd vss comparator
+xcmp2 cmp_inp cmp_inn vrefp vrefn latch_odd c2p c2n vdd vss comparator
 xlog1 c1p c1n phi1l t1 dec1 phi1e phi2e rp11 rp11_b rn11 rn11_b vdd vss stage_logic
 xlog2 c2p c2n phi1l t2 dec2 phi1e phi2e rp12 rp12_b rn12 rn12_b vdd vss stage_logic
 xsw1 vinp vinn outp outn sp1 sn1 b1p1 b2p1 bfp1 b1n1 b2n1 bfn1
