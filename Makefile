@@ -9,7 +9,7 @@ VVP     ?= vvp
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-RTL     := rtl/correction.sv
+RTL     := rtl/correction.sv rtl/calibration.sv rtl/lulpipe_logic.sv
 COSIM   := build/rtl/correction_cosim.vvp
 
 .PHONY: all rtl layout flow sim test unit signoff crossings mismatch plots pending clean
@@ -21,11 +21,11 @@ rtl: $(COSIM)
 
 $(COSIM): $(RTL) benches/correction_cosim.sv
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) -g2012 -s correction_cosim -o $@ $^
 
-build/rtl/directed.vvp: $(RTL) tests/correction_directed.sv
+build/rtl/directed.vvp: rtl/correction.sv tests/correction_directed.sv
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) -g2012 -s correction_directed -o $@ $^
 
 # ------------------------------------------------------------------ layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -108,18 +108,29 @@ crossings: rtl layout
 	-$(SIGNOFF) sim sweeps/crossings.toml converter --corner ff_hot_low \
 	  --out build/crossings/converter | tee build/crossings/converter.log
 
-# Whole converter at tt over ten fixed seeds, every device's mismatch on.
-# A converter sample holds about 1.3 GB and starts three characterisation
-# decks beside it; ten at once ran out of 24 GB, so four run at a time.
+# Whole converter at tt over ten fixed seeds, every device's mismatch on,
+# each seed calibrated on transistors before its ramp, then the model bench
+# over the same seeds. A converter sample holds about 1.3 GB and starts
+# three characterisation decks beside it; ten at once ran out of 24 GB, so
+# four run at a time.
 MISMATCH_JOBS ?= 4
+MISMATCH_FIGURES := cal_offset_code|cal_cycles|model_offset_codes|model_gain_error_pct|model_offset_after_codes|offset_left_codes|ramp_fit_offset_codes|ramp_fit_gain_error_pct|ramp_fit_residual_codes|ramp_error_codes|order_error_codes|overrange_error_codes|recovery_error_codes|power_mw
 mismatch: rtl layout
 	@mkdir -p build/mismatch
-	-$(SIGNOFF) sim sweeps/mismatch.toml converter --corner tt --samples 10 -j $(MISMATCH_JOBS) \
+	-$(SIGNOFF) sim sweeps/mismatch.toml calibrated --corner tt --samples 10 -j $(MISMATCH_JOBS) \
 	  --out build/mismatch/run | tee build/mismatch/run.log
-	@for run in build/mismatch/run/spec/converter/tt_sample_*; do \
-	  figures="$$(grep -E '^(offset_codes|ramp_error_codes|ramp_error_after_offset_codes|order_error_codes|overrange_error_codes|recovery_error_codes|power_mw) = ' $$run/command.log | tr '\n' ' ')"; \
+	-$(SIGNOFF) sim sweeps/mismatch.toml model --corner tt --samples 10 -j $(MISMATCH_JOBS) \
+	  --out build/mismatch/model | tee build/mismatch/model.log
+	@for run in $$(ls -d build/mismatch/run/spec/calibrated/tt_sample_* | sort -V); do \
+	  figures="$$(grep -E '^($(MISMATCH_FIGURES)) = ' $$run/command.log | tr '\n' ' ')"; \
 	  echo "$$(basename $$run): $${figures:-NO FIGURES: $$(tail -n 1 $$run/command.log)}"; \
-	done | sort -V | tee build/mismatch/seeds.log
+	  grep -E '^(sample|scrambled|overrange|after) [0-9]+ code' $$run/command.log \
+	    | awk '$$4 != $$6 {printf "  %s %s code %s ideal %s\n", $$1, $$2, $$4, $$6}'; \
+	done | tee build/mismatch/seeds.log
+	@for run in build/mismatch/model/spec/model/tt_sample_*; do \
+	  figures="$$(grep -E '^(sndr_db|sfdr_db|dnl_lsb|inl_lsb|missing_codes|stage1_offset_mv|stage1_gain|model_offset_codes|model_gain_error_pct) = ' $$run/command.log | tr '\n' ' ')"; \
+	  echo "$$(basename $$run): $${figures:-NO FIGURES: $$(tail -n 1 $$run/command.log)}"; \
+	done | sort -V | tee build/mismatch/model_seeds.log
 
 # --------------------------------------------------------------- plots
 # Datasheet plots from a finished sign-off run (make test), at the corners

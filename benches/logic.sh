@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==========================================================================
-# logic.sh: runs the correction logic benches under Icarus
+# logic.sh: runs the digital side's benches under Icarus
 # ==========================================================================
 set -euo pipefail
 
@@ -25,21 +25,30 @@ compile() {
   fi
 }
 
-compile logic_bench rtl/correction.sv model/lulpipe_model.sv benches/logic_bench.sv
-compile logic_reset rtl/correction.sv benches/logic_reset.sv
+rtl=(rtl/correction.sv rtl/calibration.sv rtl/lulpipe_logic.sv)
+compile logic_bench "${rtl[@]}" model/lulpipe_model.sv benches/logic_bench.sv
+compile logic_reset "${rtl[@]}" benches/logic_reset.sv
 
 # ------------------------------------------------------------ run
 simulate() {
-  local bench=$1
-  shift
-  if ! vvp -n "$run/$bench.vvp" "$@" > "$run/$bench.log" 2>&1; then
-    tail -n 20 "$run/$bench.log" >&2
-    fail "$bench did not run to its end (see $run/$bench.log)"
+  local bench=$1 log=$2
+  shift 2
+  if ! vvp -n "$run/$bench.vvp" "$@" > "$log" 2>&1; then
+    tail -n 20 "$log" >&2
+    fail "$bench did not run to its end (see $log)"
   fi
 }
 
-simulate logic_bench "+params=$root/tests/cases/model_ideal.txt"
-simulate logic_reset
+# One run a stage 1 offset: none, inside the trim range, at its two ends
+# and beyond them.
+cases=(model_ideal model_offset_small_negative model_offset_small_positive
+       model_offset_trim_max model_offset_trim_min model_offset_beyond_max
+       model_offset_beyond_min)
+for case in "${cases[@]}"; do
+  [[ -f tests/cases/$case.txt ]] || fail "missing tests/cases/$case.txt"
+  simulate logic_bench "$run/logic_bench.$case.log" "+params=$root/tests/cases/$case.txt"
+done
+simulate logic_reset "$run/logic_reset.log"
 
 # ------------------------------------------------------------ figures
 # A figure counts only if its bench printed it exactly once, as an integer.
@@ -52,12 +61,22 @@ figure() {
   echo "${BASH_REMATCH[1]}"
 }
 
-failures=$(figure failures "$run/logic_bench.log")
-checks=$(figure checks "$run/logic_bench.log")
+failures=0
+checks=0
+for case in "${cases[@]}"; do
+  log=$run/logic_bench.$case.log
+  case_failures=$(figure failures "$log")
+  case_checks=$(figure checks "$log")
+  (( case_checks > 0 )) || fail "logic_bench made no checks on $case"
+  echo "$case: $case_checks checks, $case_failures failed"
+  failures=$(( failures + case_failures ))
+  checks=$(( checks + case_checks ))
+done
 unknown=$(figure unknown_outputs "$run/logic_reset.log")
 instants=$(figure instants "$run/logic_reset.log")
-(( checks > 0 )) || fail "logic_bench made no checks"
 (( instants > 0 )) || fail "logic_reset inspected nothing"
+
+echo "logic_bench: $checks checks over ${#cases[@]} cases"
 
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"

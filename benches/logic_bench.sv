@@ -1,5 +1,5 @@
 // ==========================================================================
-// logic_bench.sv: self-checking bench of the correction logic
+// logic_bench.sv: self-checking bench of the IP's digital side
 // ==========================================================================
 
 `timescale 1ns / 1ps
@@ -12,6 +12,8 @@ module logic_bench;
     localparam int  CAPACITY    = 6000;
     localparam int  CYCLE_LIMIT = CAPACITY + 100;
     localparam int  SHOWN       = 20;
+    localparam int  SETTLE      = 6;        // edges from an OFFSET change to its decision
+    localparam int  CAL_BUDGET  = 100;      // cycles from a CAL rise to VALID
 
     // sample groups
     localparam int RANDOM_LEVEL = 0;
@@ -22,6 +24,7 @@ module logic_bench;
     localparam int RAW_RANDOM   = 5;
     localparam int RAW_FLASH    = 6;
     localparam int FILLER       = 7;
+    localparam int FULL_SCALE   = 8;
 
     function automatic string group_name(input int group);
         case (group)
@@ -32,6 +35,7 @@ module logic_bench;
             THRESHOLD:    return "stage threshold";
             RAW_RANDOM:   return "raw random";
             RAW_FLASH:    return "raw flash";
+            FULL_SCALE:   return "full scale";
             default:      return "filler";
         endcase
     endfunction
@@ -53,14 +57,17 @@ module logic_bench;
     end
 
     // ------------------------------------------------------------ converter
-    real         vin        = 0.0;
-    real         vin_slope  = 0.0;
-    logic [14:0] model_dec;
-    logic [14:0] raw_dec    = '0;
-    logic        raw_source = 1'b0;
-    logic [14:0] dec;
-    logic [7:0]  code;
-    logic        valid;
+    real               vin        = 0.0;
+    real               vin_slope  = 0.0;
+    logic              cal        = 1'b0;
+    logic [14:0]       model_dec;
+    logic [14:0]       raw_dec    = '0;
+    logic              raw_source = 1'b0;
+    logic [14:0]       dec;
+    logic [7:0]        code;
+    logic              valid;
+    logic              calsel;
+    logic signed [5:0] offset;
 
     assign dec = raw_source ? raw_dec : model_dec;
 
@@ -68,16 +75,68 @@ module logic_bench;
         .sample    (phi2),
         .vin       (vin),
         .vin_slope (vin_slope),
+        .calsel    (calsel),
+        .offset    (offset),
         .dec       (model_dec)
     );
 
-    correction dut (
-        .clk   (phi1),
-        .rst_n (rst_n),
-        .dec   (dec),
-        .code  (code),
-        .valid (valid)
+    lulpipe_logic dut (
+        .clk    (phi1),
+        .rst_n  (rst_n),
+        .cal    (cal),
+        .dec    (dec),
+        .code   (code),
+        .valid  (valid),
+        .calsel (calsel),
+        .offset (offset)
     );
+
+    // ------------------------------------------------------------ stage 1 offset
+    // The bench reads stage 1's offset, gain and trim step from the model's
+    // own parameter file. A case is in range when a trim code can bring the
+    // input-referred offset within one step of zero.
+    real gain_1, offset_1, trim_step, input_offset;
+    int  trim_expected;
+    bit  in_range;
+
+    task automatic read_case();
+        int    fd, count, found;
+        string path, name;
+        real   value;
+
+        if (!$value$plusargs("params=%s", path)) $fatal(1, "logic_bench: no +params=FILE");
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "logic_bench: cannot open '%s'", path);
+        found = 0;
+        while (!$feof(fd)) begin
+            count = $fscanf(fd, "%s %f\n", name, value);
+            if (count != 2) $fatal(1, "logic_bench: unreadable line in '%s'", path);
+            if (name == "gain_1") begin
+                gain_1 = value;
+                found++;
+            end else if (name == "offset_1") begin
+                offset_1 = value;
+                found++;
+            end else if (name == "trim_step") begin
+                trim_step = value;
+                found++;
+            end
+        end
+        $fclose(fd);
+        if (found != 3)
+            $fatal(1, "logic_bench: '%s' must give gain_1, offset_1 and trim_step once", path);
+        if (trim_step <= 0.0) $fatal(1, "logic_bench: trim_step %g is not positive", trim_step);
+
+        // The search keeps the highest code whose residue is not positive.
+        input_offset  = offset_1 / gain_1;
+        trim_expected = -32;
+        for (int n = -32; n <= 31; n++)
+            if (offset_1 + gain_1 * trim_step * n <= 0.0) trim_expected = n;
+        in_range = (input_offset >= -32.0 * trim_step && input_offset <= 32.0 * trim_step);
+        $display("logic_bench: input offset %0.3f mV, trim step %0.3f mV, trim code %0d expected",
+                 input_offset * 1e3, trim_step * 1e3, trim_expected);
+        if (!in_range) $display("logic_bench: offset beyond the trim range");
+    endtask
 
     // ------------------------------------------------------------ sample plan
     real         level    [CAPACITY];
@@ -86,6 +145,8 @@ module logic_bench;
     int          group    [CAPACITY];
     bit          required [CAPACITY];
     bit          raw      [CAPACITY];
+    bit          masked   [CAPACITY];
+    bit          at_vcm   [CAPACITY];
     int          checked  [CAPACITY];
     int          planned  = 0;
     bit          planning_raw = 1'b0;
@@ -99,6 +160,15 @@ module logic_bench;
     real reset_release [RESETS];
     bit  reset_switch  [RESETS];
     int  resets = 0;
+
+    // calibrations, each started by a CAL rise 30 ns after edge cal_edge
+    localparam int CALIBRATIONS = 8;
+    localparam int CAL_LOST     = 40;   // samples whose codes VALID withholds
+    int cal_edge     [CALIBRATIONS];
+    int cal_again    [CALIBRATIONS];    // edges to a second rise, 0 for none
+    bit cal_complete [CALIBRATIONS];
+    int calibrations = 0;
+    int completions  = 0;
 
     function automatic int clip(input int value);
         return value < 0 ? 0 : (value > 255 ? 255 : value);
@@ -171,6 +241,7 @@ module logic_bench;
         expected[planned] = level_code(v);
         group[planned]    = kind;
         required[planned] = (kind != FILLER);
+        masked[planned]   = 1'b0;
         checked[planned]  = 0;
         planned++;
     endtask
@@ -183,6 +254,7 @@ module logic_bench;
         expected[planned] = reference_code(w);
         group[planned]    = kind;
         required[planned] = (kind != FILLER);
+        masked[planned]   = 1'b0;
         checked[planned]  = 0;
         planned++;
     endtask
@@ -210,6 +282,31 @@ module logic_bench;
         repeat (hold) add_filler();
     endtask
 
+    // A CAL rise after edge c starts the search on edge c + 3, and VALID
+    // stays low from there for 40 edges, over the codes of samples c - 1 to
+    // c + 38. An aborted search masks only the samples given and leaves the
+    // rest to the reset that follows.
+    task automatic add_calibration(input int masked_after, input int again, input bit complete);
+        add_filler();
+        masked[planned - 1] = 1'b1;
+        cal_edge[calibrations]     = planned;
+        cal_again[calibrations]    = again;
+        cal_complete[calibrations] = complete;
+        calibrations++;
+        if (complete) completions++;
+        repeat (masked_after) begin
+            add_filler();
+            masked[planned - 1] = 1'b1;
+        end
+    endtask
+
+    task automatic add_full_scale();
+        add_level(-0.6, FULL_SCALE);
+        add_level(-0.5, FULL_SCALE);
+        add_level(0.5, FULL_SCALE);
+        add_level(0.6, FULL_SCALE);
+    endtask
+
     // range ends in LSB, each at least MARGIN from a transition
     real x_ends [12] = '{-140.0, -128.5, -128.05, -127.95, -127.05, -126.95,
                           126.95, 127.05, 127.95, 128.05, 128.5, 140.0};
@@ -235,11 +332,31 @@ module logic_bench;
         real         v;
         logic [14:0] w, below, above;
 
+        // start-up calibration, then full scale
+        add_level(random_level(-0.6, 0.6), RANDOM_LEVEL);
+        add_level(random_level(-0.6, 0.6), RANDOM_LEVEL);
+        add_calibration(CAL_LOST - 1, 0, 1'b1);
+        add_full_scale();
+
         // random levels across and beyond the range
+        // Calibrations in the stream: one with a second CAL rise while it
+        // runs, one cut by a reset, and two back to back with a single valid
+        // code between them.
         for (int i = 0; i < 1500; i++) begin
             add_level(random_level(-0.6, 0.6), RANDOM_LEVEL);
+            if (i == 300)  add_calibration(CAL_LOST - 1, 12, 1'b1);
             if (i == 600)  add_reset(2, 30.0, 40.0, 1'b0);
+            if (i == 900) begin
+                add_calibration(20, 0, 1'b0);
+                add_reset(1, 55.0, 30.0, 1'b0);
+            end
             if (i == 1100) add_reset(0, 10.0, 60.0, 1'b0);
+            if (i == 1300) begin
+                add_calibration(CAL_LOST - 1, 0, 1'b1);
+                add_level(random_level(-0.6, 0.6), RANDOM_LEVEL);
+                add_calibration(CAL_LOST - 1, 0, 1'b1);
+                add_full_scale();
+            end
         end
 
         // every code centre
@@ -320,6 +437,7 @@ module logic_bench;
         applied++;
     end
 
+    // A level's code follows the trim that the model sees as it samples.
     always @(negedge phi2) begin
         logic [14:0] flash_word, pair3_word, pair2_word, pair1_word;
         flash_word = word_at(taken - 3);
@@ -327,13 +445,21 @@ module logic_bench;
         pair2_word = word_at(taken - 1);
         pair1_word = word_at(taken);
         raw_dec = {flash_word[14:12], pair3_word[11:8], pair2_word[7:4], pair1_word[3:0]};
+        if (taken < planned) begin
+            at_vcm[taken] = (calsel === 1'b1);
+            if (!raw[taken])
+                expected[taken] = level_code((at_vcm[taken] ? 0.0 : level[taken])
+                                             + input_offset + trim_step * offset);
+        end
         taken++;
     end
 
     // ------------------------------------------------------------ resets
     initial begin
+        read_case();
         plan();
-        $display("logic_bench: %0d samples planned, %0d resets", planned, resets);
+        $display("logic_bench: %0d samples planned, %0d resets, %0d calibrations",
+                 planned, resets, calibrations);
 
         #20 rst_n = 1'b1;
         for (int r = 0; r < resets; r++) begin
@@ -345,14 +471,35 @@ module logic_bench;
         end
     end
 
+    // ------------------------------------------------------------ calibrations
+    // CAL is high for three periods on each rise.
+    real cal_rise_ns [CALIBRATIONS];
+
+    initial begin
+        wait (planned > 0);
+        for (int c = 0; c < calibrations; c++) begin
+            #(100.0 * cal_edge[c] + 32.2 - $realtime);
+            cal = 1'b1;
+            cal_rise_ns[c] = $realtime;
+            #300 cal = 1'b0;
+            if (cal_again[c] > 0) begin
+                #(100.0 * (cal_edge[c] + cal_again[c]) + 32.2 - $realtime);
+                cal = 1'b1;
+                #300 cal = 1'b0;
+            end
+        end
+    end
+
     // ------------------------------------------------------------ checks
-    int         failures      = 0;
-    int         checks        = 0;
-    int         edges         = 0;
-    int         after_release = 0;
-    bit         reset_seen    = 1'b0;
-    logic [7:0] held_code;
-    logic       held_valid;
+    int                failures      = 0;
+    int                checks        = 0;
+    int                edges         = 0;
+    int                after_release = 0;
+    bit                reset_seen    = 1'b0;
+    logic [7:0]        held_code;
+    logic              held_valid;
+    logic              held_calsel;
+    logic signed [5:0] held_offset;
 
     function automatic string describe(input int s);
         if (raw[s])
@@ -365,13 +512,16 @@ module logic_bench;
         if (failures <= SHOWN) $display("FAIL %0.1f ns: %s", $realtime, text);
     endtask
 
-    // valid must fall as reset is asserted, not at the next edge
+    // valid, calsel and offset must clear as reset is asserted
     always @(negedge rst_n) begin
         after_release = 0;
         reset_seen = 1'b1;
         #0.1;
         checks++;
         if (valid !== 1'b0) fail($sformatf("valid %b 0.1 ns after reset", valid));
+        checks++;
+        if (calsel !== 1'b0 || offset !== 6'sd0)
+            fail($sformatf("calsel %b offset %0d 0.1 ns after reset", calsel, offset));
     end
 
     // Code of sample s is registered on edge s + 4. It counts only from the
@@ -390,15 +540,27 @@ module logic_bench;
             if (valid !== 1'b0)
                 fail($sformatf("edge %0d: valid %b at %0d edges after reset release",
                                e, valid, after_release));
+        end else if (s >= 0 && s < planned && masked[s]) begin
+            checks++;
+            if (valid !== 1'b0)
+                fail($sformatf("edge %0d: valid %b during a calibration", e, valid));
         end else if (s < planned) begin
             checks++;
             checked[s]++;
             if (valid !== 1'b1 || code !== expected[s])
                 fail($sformatf("sample %0d (%s, %s): code %0d valid %b, expected %0d",
                                s, group_name(group[s]), describe(s), code, valid, expected[s]));
+            if (group[s] == FULL_SCALE && (in_range || level[s] * level[s] > 0.3)) begin
+                checks++;
+                if (code !== (level[s] > 0.0 ? 8'd255 : 8'd0))
+                    fail($sformatf("sample %0d (%s, %s): code %0d, not the end of the range",
+                                   s, group_name(group[s]), describe(s), code));
+            end
         end
-        held_code  = code;
-        held_valid = valid;
+        held_code   = code;
+        held_valid  = valid;
+        held_calsel = calsel;
+        held_offset = offset;
     end
 
     // outputs hold between edges unless reset intervenes
@@ -407,7 +569,96 @@ module logic_bench;
             checks++;
             if (code !== held_code || valid !== held_valid)
                 fail($sformatf("outputs moved between edges: code %0d valid %b", code, valid));
+            checks++;
+            if (calsel !== held_calsel || offset !== held_offset)
+                fail($sformatf("calibration outputs moved between edges: calsel %b offset %0d",
+                               calsel, offset));
         end
+    end
+
+    // ------------------------------------------------------------ calibration checks
+    // Every edge is compared with the one before. A reset in between starts
+    // the comparison afresh.
+    int                searches      = 0;
+    int                started       = 0;
+    int                since_change  = 0;
+    bit                valid_pending = 1'b0;
+    bit                cal_reset     = 1'b0;
+    logic              last_calsel   = 1'b0;
+    logic              last_valid    = 1'b0;
+    logic signed [5:0] last_offset   = 6'sd0;
+
+    always @(negedge rst_n) begin
+        cal_reset     = 1'b1;
+        valid_pending = 1'b0;
+    end
+
+    task automatic check_result(input int e);
+        real residue;
+        residue = input_offset + trim_step * offset;
+        checks++;
+        if (offset !== trim_expected)
+            fail($sformatf("edge %0d: search ended at offset %0d, expected %0d",
+                           e, offset, trim_expected));
+        checks++;
+        if (in_range && (residue > trim_step || residue < -trim_step))
+            fail($sformatf("edge %0d: residual offset %0.3f mV exceeds one step of %0.3f mV",
+                           e, residue * 1e3, trim_step * 1e3));
+        else if (!in_range && offset !== (input_offset > 0.0 ? -6'sd32 : 6'sd31))
+            fail($sformatf("edge %0d: offset %0d did not saturate", e, offset));
+    endtask
+
+    always @(posedge phi1) begin
+        int e;
+        e = $rtoi(($realtime + 1.0) / 100.0);
+        #1;
+        if (!rst_n || cal_reset || $isunknown(calsel) || $isunknown(offset)) begin
+            cal_reset    = !rst_n;
+            since_change = 0;
+        end else begin
+            // search start, three edges after the CAL rise
+            if (calsel && !last_calsel) begin
+                checks++;
+                if (started >= calibrations || e != cal_edge[started] + 3)
+                    fail($sformatf("edge %0d: calsel rose unexpectedly", e));
+                started++;
+                since_change = 0;
+            end else if (offset !== last_offset) begin
+                checks++;
+                if (!last_calsel && !calsel)
+                    fail($sformatf("edge %0d: offset moved to %0d outside a calibration",
+                                   e, offset));
+                else if (since_change < SETTLE - 1)
+                    fail($sformatf("edge %0d: offset moved %0d edges after the last change",
+                                   e, since_change + 1));
+                since_change = 0;
+            end else begin
+                since_change++;
+            end
+
+            // search end
+            if (!calsel && last_calsel) begin
+                searches++;
+                check_result(e);
+                valid_pending = 1'b1;
+            end
+
+            // first valid code: the first sample taken after calsel fell
+            if (valid && !last_valid && valid_pending) begin
+                valid_pending = 1'b0;
+                checks++;
+                if ($realtime - cal_rise_ns[started - 1] > 100.0 * CAL_BUDGET)
+                    fail($sformatf("edge %0d: calibration took %0.1f cycles", e,
+                                   ($realtime - cal_rise_ns[started - 1]) / 100.0));
+                checks++;
+                if (e < 5 || at_vcm[e - 4] || !at_vcm[e - 5])
+                    fail($sformatf("edge %0d: first valid code is not the first after calsel fell",
+                                   e));
+            end
+        end
+        last_calsel = calsel;
+        last_valid  = valid;
+        last_offset = offset;
     end
 
     // ------------------------------------------------------------ end of run
@@ -427,6 +678,13 @@ module logic_bench;
                     fail($sformatf("sample %0d (%s) checked %0d times", s, group_name(group[s]),
                                    checked[s]));
             end
+        checks++;
+        if (searches != completions || started != calibrations)
+            fail($sformatf("%0d of %0d calibrations started, %0d of %0d searches ended",
+                           started, calibrations, searches, completions));
+        checks++;
+        if (valid_pending)
+            fail("valid did not return after the last calibration");
         report();
         $finish;
     end

@@ -1,5 +1,5 @@
 // ==========================================================================
-// logic_reset.sv: unknown outputs of the correction logic around reset
+// logic_reset.sv: unknown outputs of the digital side around reset
 // ==========================================================================
 
 `timescale 1ns / 1ps
@@ -7,7 +7,7 @@
 module logic_reset;
 
     localparam int SHOWN       = 20;
-    localparam int CYCLE_LIMIT = 100;
+    localparam int CYCLE_LIMIT = 200;
 
     // ------------------------------------------------------------ clock
     // PHI1 shape: rises 2.2 ns into each 100 ns period
@@ -20,12 +20,24 @@ module logic_reset;
     end
 
     // ------------------------------------------------------------ logic
-    logic        rst_n = 1'b0;
-    logic [14:0] dec   = 'x;
-    logic [7:0]  code;
-    logic        valid;
+    logic              rst_n = 1'b0;
+    logic              cal   = 1'bx;
+    logic [14:0]       dec   = 'x;
+    logic [7:0]        code;
+    logic              valid;
+    logic              calsel;
+    logic signed [5:0] offset;
 
-    correction dut (.clk(clk), .rst_n(rst_n), .dec(dec), .code(code), .valid(valid));
+    lulpipe_logic dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .cal    (cal),
+        .dec    (dec),
+        .code   (code),
+        .valid  (valid),
+        .calsel (calsel),
+        .offset (offset)
+    );
 
     // ------------------------------------------------------------ decisions
     // Known words change at the sampling edge (99.8 ns into the period).
@@ -58,11 +70,15 @@ module logic_reset;
         found = 0;
         for (int b = 0; b < 8; b++)
             if (code[b] === 1'bx || code[b] === 1'bz) found++;
+        for (int b = 0; b < 6; b++)
+            if (offset[b] === 1'bx || offset[b] === 1'bz) found++;
         if (valid === 1'bx || valid === 1'bz) found++;
+        if (calsel === 1'bx || calsel === 1'bz) found++;
         instants++;
         if (found > 0) begin
             if (unknown_outputs < SHOWN)
-                $display("UNKNOWN %0.1f ns (%s): code %b valid %b", $realtime, when, code, valid);
+                $display("UNKNOWN %0.1f ns (%s): code %b valid %b calsel %b offset %b",
+                         $realtime, when, code, valid, calsel, offset);
             unknown_outputs += found;
         end
     endtask
@@ -83,10 +99,11 @@ module logic_reset;
 
     // ------------------------------------------------------------ sequence
     initial begin
-        // unknown decisions from time 0
+        // unknown decisions and CAL from time 0
         wait_edges(4);
         #40;
         reveal();
+        cal = 1'b0;
         rst_n = 1'b1;
         wait_edges(10);
 
@@ -94,6 +111,20 @@ module logic_reset;
         #30 rst_n = 1'b0;
         wait_edges(3);
         #40 rst_n = 1'b1;
+        wait_edges(10);
+
+        // a whole calibration, then one cut by reset with CAL unknown
+        #30 cal = 1'b1;
+        wait_edges(3);
+        cal = 1'b0;
+        wait_edges(50);
+        #30 cal = 1'b1;
+        wait_edges(20);
+        #30 rst_n = 1'b0;
+        cal = 1'bx;
+        wait_edges(2);
+        #20 cal = 1'b0;
+        #20 rst_n = 1'b1;
         wait_edges(10);
 
         // unknown, then floating decisions, during a reset in mid-stream

@@ -1,15 +1,17 @@
 # ==========================================================================
-# config.mk: OpenROAD flow settings for the correction logic
+# config.mk: OpenROAD flow settings for the digital side
 # ==========================================================================
 
 PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 # --------------------------------------------------------------- design
-export DESIGN_NAME        = correction
-export DESIGN_NICKNAME    = correction
+export DESIGN_NAME        = lulpipe_logic
+export DESIGN_NICKNAME    = lulpipe_logic
 export PLATFORM           = sky130hd
 
-export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/correction.sv
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/correction.sv \
+                            $(PROJECT_ROOT)/rtl/calibration.sv \
+                            $(PROJECT_ROOT)/rtl/lulpipe_logic.sv
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

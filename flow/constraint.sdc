@@ -1,5 +1,5 @@
 # ==========================================================================
-# constraint.sdc: timing constraints of the correction logic
+# constraint.sdc: timing constraints of the digital side
 # ==========================================================================
 
 # ----------------------------------------------------------------- clock
@@ -15,6 +15,10 @@ set_load             0.01 [all_outputs]
 # period ahead of the rising edge.
 set_input_delay  50.0 -clock clk [get_ports dec*]
 set_output_delay 20.0 -clock clk [all_outputs]
+
+# CAL has no relation to clk and passes two synchronising flops. It is
+# timed as if it changed with the decisions.
+set_input_delay  50.0 -clock clk [get_ports cal]
 
 # The reset is released with no relation to clk. Its path keeps a bound
 # without latency in place of recovery, and removal is not checked.

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==========================================================================
-# run.sh: correction logic through the OpenROAD flow
+# run.sh: digital side through the OpenROAD flow
 # ==========================================================================
 set -euo pipefail
 
@@ -11,10 +11,12 @@ work=${SIGNOFF_DIR:-$root/build}/flow
 
 # ------------------------------------------------------------ fresh run
 # KLayout and Qt write under HOME and XDG_RUNTIME_DIR, so both are kept
-# inside the run folder.
+# inside the run folder. Its path is made absolute, because the flow runs
+# from inside it and a relative one would nest.
 rm -rf "$work"
 mkdir -p "$work/home"
 mkdir -m 700 "$work/runtime"
+work=$(cd "$work" && pwd)
 export HOME=$work/home XDG_RUNTIME_DIR=$work/runtime
 
 # The flow runs from the run folder, because some steps leave scratch files
@@ -27,9 +29,10 @@ if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" --no-print-directory \
   exit 1
 fi
 
-results=$work/results/sky130hd/correction/base
-reports=$work/reports/sky130hd/correction/base
-logs=$work/logs/sky130hd/correction/base
+design=lulpipe_logic
+results=$work/results/sky130hd/$design/base
+reports=$work/reports/sky130hd/$design/base
+logs=$work/logs/sky130hd/$design/base
 for file in "$results/6_final.odb" "$results/6_final.sdc" "$results/6_final.spef" \
             "$logs/5_2_route.json"; do
   [[ -s $file ]] || { echo "run.sh: missing $file" >&2; exit 1; }

@@ -10,7 +10,12 @@
 // Stage 1 samples the input at the fitted tracking delay, with the odd part
 // of its held error and a seeded noise estimate:
 //
-//     v1 = vin + delay * dvin/dt + cubic * vin^3 + noise
+//     v1 = vin + delay * dvin/dt + cubic * vin^3 + noise    (calsel low)
+//     v1 = noise                                             (calsel high)
+//
+// The offset trim acts on stage 1's residue alone, not on its comparators:
+//
+//     residue_1 = gain_1 * v1 - dac_1 * D1 + offset_1 + gain_1 * trim_step * OFFSET
 //
 // The flash reads the stage 6 residue against three thresholds. Decisions
 // leave on dec[] as the IP's latches hand them on: a sample's stages 1-2
@@ -21,33 +26,37 @@
 `timescale 1ns / 1ps
 
 module lulpipe_model (
-    input  logic        sample,     // sampling edge, falling (fall of PHI2)
-    input  real         vin,        // differential input, V
-    input  real         vin_slope,  // its time derivative, V/s
-    output logic [14:0] dec
+    input  logic              sample,     // sampling edge, falling (fall of PHI2)
+    input  real               vin,        // differential input, V
+    input  real               vin_slope,  // its time derivative, V/s
+    input  logic              calsel,     // stage 1 samples VCM on both sides
+    input  logic signed [5:0] offset,     // stage 1 offset trim code
+    output logic [14:0]       dec
 );
 
     localparam int STAGES = 6;
 
     // ------------------------------------------------------------ parameters
-    real gain      [1:STAGES];
-    real dac       [1:STAGES];
-    real offset    [1:STAGES];
-    real thresh_lo [1:STAGES];
-    real thresh_hi [1:STAGES];
+    real gain         [1:STAGES];
+    real dac          [1:STAGES];
+    real stage_offset [1:STAGES];
+    real thresh_lo    [1:STAGES];
+    real thresh_hi    [1:STAGES];
     real flash_thresh [0:2];
     real delay_s;
     real cubic;
+    real trim_step;
     real noise_rms;
     int  seed;
 
     // Every name must appear exactly once in the file, so a run never falls
     // back on a default that was not characterised.
-    localparam int COUNT = 5 * STAGES + 7;
+    localparam int COUNT = 5 * STAGES + 8;
 
     function automatic string name_of(input int index);
         string fields [0:4] = '{"gain", "dac", "offset", "thresh_lo", "thresh_hi"};
-        string others [0:6] = '{"flash_0", "flash_1", "flash_2", "delay_s", "cubic", "noise_rms", "seed"};
+        string others [0:7] = '{"flash_0", "flash_1", "flash_2", "delay_s", "cubic", "trim_step",
+                                "noise_rms", "seed"};
         if (index < 5 * STAGES)
             return $sformatf("%s_%0d", fields[index % 5], index / 5 + 1);
         return others[index - 5 * STAGES];
@@ -79,17 +88,18 @@ module lulpipe_model (
             if (!seen[k]) $fatal(1, "model: '%s' missing from '%s'", name_of(k), path);
 
         for (k = 1; k <= STAGES; k++) begin
-            gain[k]      = table_value[5 * (k - 1)];
-            dac[k]       = table_value[5 * (k - 1) + 1];
-            offset[k]    = table_value[5 * (k - 1) + 2];
-            thresh_lo[k] = table_value[5 * (k - 1) + 3];
-            thresh_hi[k] = table_value[5 * (k - 1) + 4];
+            gain[k]         = table_value[5 * (k - 1)];
+            dac[k]          = table_value[5 * (k - 1) + 1];
+            stage_offset[k] = table_value[5 * (k - 1) + 2];
+            thresh_lo[k]    = table_value[5 * (k - 1) + 3];
+            thresh_hi[k]    = table_value[5 * (k - 1) + 4];
         end
         for (k = 0; k < 3; k++) flash_thresh[k] = table_value[5 * STAGES + k];
         delay_s   = table_value[5 * STAGES + 3];
         cubic     = table_value[5 * STAGES + 4];
-        noise_rms = table_value[5 * STAGES + 5];
-        seed      = int'(table_value[5 * STAGES + 6]);
+        trim_step = table_value[5 * STAGES + 5];
+        noise_rms = table_value[5 * STAGES + 6];
+        seed      = int'(table_value[5 * STAGES + 7]);
     endfunction
 
     initial begin
@@ -121,12 +131,16 @@ module lulpipe_model (
         int          k, d;
         logic [14:0] t;
 
-        v = vin + delay_s * vin_slope + cubic * vin * vin * vin + noise_rms * gauss();
+        if (calsel)
+            v = noise_rms * gauss();
+        else
+            v = vin + delay_s * vin_slope + cubic * vin * vin * vin + noise_rms * gauss();
         for (k = 1; k <= STAGES; k++) begin
             t[2*k-2] = (v > thresh_lo[k]);
             t[2*k-1] = (v > thresh_hi[k]);
             d = int'(t[2*k-2]) + int'(t[2*k-1]) - 1;
-            v = gain[k] * v - dac[k] * d + offset[k];
+            v = gain[k] * v - dac[k] * d + stage_offset[k];
+            if (k == 1) v = v + gain[1] * trim_step * offset;
         end
         t[14:12] = {v > flash_thresh[2], v > flash_thresh[1], v > flash_thresh[0]};
 
