@@ -7,10 +7,18 @@ lulpipe converter: 64-sample ramp at the centres of codes 2, 6, ..., 254
 * and -0.6 V of over-range, each followed by a code centre. Sample s is
 * taken at the fall of PHI2 near (s + 1) * 100 ns and its code is registered
 * at the rise of PHI1 four periods later; the bench reads it at
-* (s + 5) * 100 ns + 50 ns.
+* (s + 5) * 100 ns + 50 ns. With ncal set, CAL rises after the settling
+* cycles and every sample after it moves ncal periods later.
 
 .param lsb       = {1.0 / 256}
-.param tfirst    = 900n
+
+* ncal cycles of offset calibration before the ramp (make mismatch); none
+* in sign-off, where every row is met at OFFSET 0 with CALSEL low.
+.param ncal      = 0
+.csparam ncal    = {ncal}
+.param tcal      = 800n
+.csparam tcal    = {tcal}
+.param tfirst    = {900n + ncal * 100n}
 .param vstart    = {(2 - 127.5) * lsb}
 .param slope     = {4 * lsb / 100n}
 .param tramp     = {tfirst + 6310n}
@@ -88,21 +96,25 @@ rinn inn_src vinn 50
 
 * ------------------------------------------------------------------- ADC
 xadc vdd 0 vinp vinn vrefp vrefn vcm ibias phi1 phi2
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 lulpipe
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
++ calsel off0 off1 off2 off3 off4 off5 lulpipe
 
 * ------------------------------------------------------------ correction
 * d_cosim takes its vectors most significant bit first.
 vrst rst 0 pwl(0 0 20n 0 20.2n {vdd})
-abrin [rst phi1 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tobits
+vcal cal 0 pwl(0 0 {tcal} 0 {tcal + 0.2n} {ncal > 0 ? vdd : 0})
+abrin [cal rst phi1 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tobits
 * One threshold for both levels: a level between in_low and in_high reads
 * as unknown, and 0 -> x -> 1 on the clock is two rising edges in Verilog.
 .model tobits adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)
-acorr [q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
-+ [o8 o7 o6 o5 o4 o3 o2 o1 o0] null correction
+acorr [q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
++ [o15 o14 o13 o12 o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0] null correction
 .model correction d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/correction_cosim.vvp"]
 abrout [o8 o7 o6 o5 o4 o3 o2 o1 o0] [valid c7 c6 c5 c4 c3 c2 c1 c0] tolevels
 .model tolevels dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
+abrtrim [o15 o14 o13 o12 o11 o10 o9] [off5 off4 off3 off2 off1 off0 calsel] tologic
+.model tologic dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 
 * The XSPICE bridges would cut trtol to 1 for the whole circuit. The
 * decisions they carry are static at every clock edge, so the analog
@@ -117,12 +129,12 @@ abrout [o8 o7 o6 o5 o4 o3 o2 o1 o0] [valid c7 c6 c5 c4 c3 c2 c1 c0] tolevels
 set num_threads=1
 save vdd vinp vinn vrefp_src vrefn_src vcm_src ibias phi1_src phi2_src inp_src inn_src
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) i(vphi1) i(vphi2) i(vinp) i(vinn)
-+ c0 c1 c2 c3 c4 c5 c6 c7 valid
++ c0 c1 c2 c3 c4 c5 c6 c7 valid off0 off1 off2 off3 off4 off5
 run
 
 * codes
 let code = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7)
-let nwarm = 8
+let nwarm = 8 + ncal
 let j = 0
 let worst = 0
 let read = 0
@@ -248,5 +260,28 @@ echo "offset_codes = $&offset_codes"
 echo "ramp_error_after_offset_codes = $&ramp_error_after_offset_codes"
 echo "recovery_error_codes = $&recovery_error_codes"
 echo "power_mw = $&power_mw"
+
+* calibration: the trim code left in place and the cycles from CAL to VALID
+if ncal gt 0
+  let tread = nwarm * 100e-9
+  let offset_code = 0
+  let bit = 0
+  while bit lt 6
+    let level = 0
+    meas tran level find v(off$&bit) at=$&tread
+    if level gt 0.8
+      let offset_code = offset_code + 2^bit
+    end
+    let bit = bit + 1
+  end
+  if offset_code gt 31
+    let offset_code = offset_code - 64
+  end
+  let tvalid = 0
+  meas tran tvalid when v(valid)=0.5 rise=1 from=$&tcal
+  let cal_cycles = ceil((tvalid - tcal) / 100e-9)
+  echo "cal_offset_code = $&offset_code"
+  echo "cal_cycles = $&cal_cycles"
+end
 .endc
 .end

@@ -47,6 +47,13 @@ def main():
 
     for key, value in report.items():
         print("%s = %.6g" % (key, value))
+    # static transfer, for offset and gain error
+    levels = [(index + 0.5) / 16 - 128 for index in range(256 * 16)]
+    static = simulate.run(image, params, [(level / 256, 0.0) for level in levels],
+                          run_dir, "static")
+    fit = analysis.transition_fit(levels, static)
+    print("model_offset_codes = %.3f" % fit["offset_codes"])
+    print("model_gain_error_pct = %.4f" % fit["gain_error_pct"])
     print("sndr_db = %.3f" % spectrum["sndr_db"])
     print("sfdr_db = %.3f" % spectrum["sfdr_db"])
     print("enob_bits = %.3f" % spectrum["enob_bits"])

@@ -28,6 +28,11 @@ BOLTZMANN = 1.380649e-23
 # of a pair, each well away from a threshold.
 LEVELS = [-0.47, -0.33, -0.21, -0.06, 0.04, 0.09, 0.19, 0.31, 0.44, -0.02]
 
+# Two more samples of stages 1 and 2 at the ends of the offset trim, for the
+# trim step. Each code is set early in the sampling phase of its sample.
+TRIM_CODES = [-32, 31]
+TRIM_SET = 60e-9
+
 
 class CharacterisationError(Exception):
     pass
@@ -70,6 +75,11 @@ def front_end_variant(run_dir, core):
     with open(source) as handle:
         text = handle.read()
     text = text.replace(" core12\n", " %s\n" % core)
+    # core34 has no trim plates, so the trim cell goes as well
+    text, plates = re.subn(r" bfn1 trim1p trim1n sp2 ", " bfn1 sp2 ", text)
+    text, trims = re.subn(r"^xtrim .*\n", "", text, flags=re.M)
+    if plates != 1 or trims != 1:
+        raise CharacterisationError("front_end.inc: trim plates or trim cell not found once")
     text = text.replace("scale_odd=2", "scale_odd=1")
     path = os.path.join(run_dir, "front_end_%s.inc" % core)
     with open(path, "w") as handle:
@@ -77,9 +87,42 @@ def front_end_variant(run_dir, core):
     return path
 
 
+def trim_front_end(run_dir):
+    """front_end.inc with the offset trim code on six more ports."""
+    source = os.path.join(ROOT, "benches", "front_end.inc")
+    with open(source) as handle:
+        text = handle.read()
+    bits = " ".join("off%d" % bit for bit in range(6))
+    text, tied = re.subn(r"^(xtrim\s+\S+\s+\S+)(\s+vss){6}\s", r"\1 %s " % bits, text, flags=re.M)
+    text, ports = re.subn(r"^(\+ out1p out1n dec0 dec1 dec2 dec3)$", r"\1 %s" % bits, text, flags=re.M)
+    if tied != 1 or ports != 1:
+        raise CharacterisationError("front_end.inc: trim code ties or port line not found once")
+    path = os.path.join(run_dir, "front_end_trim.inc")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def trim_sources(first):
+    """OFFSET sources: TRIM_CODES from sample `first` on, 0 before."""
+    lines = []
+    for bit in range(6):
+        points = ["0 0"]
+        level = 0
+        for index, code in enumerate(TRIM_CODES):
+            edge = (WARM + first + index) * PERIOD + TRIM_SET
+            new = ((code & 63) >> bit) & 1
+            points += ["%g %s" % (edge, "{vdd}" if level else "0"),
+                       "%g %s" % (edge + 0.2e-9, "{vdd}" if new else "0")]
+            level = new
+        lines.append("voff%d off%d 0 pwl(%s)" % (bit, bit, " ".join(points)))
+    return lines
+
+
 def pair_deck(run_dir, core, mode):
-    """Stage pair on a core: sine for stage 1 tracking, steps otherwise."""
-    front = front_end_variant(run_dir, core)
+    """Stage pair on a core: sine for stage 1 tracking, steps otherwise.
+    core12 takes TRIM_CODES on two more samples."""
+    front = trim_front_end(run_dir) if core == "core12" else front_end_variant(run_dir, core)
     if mode == "sine":
         count = SINE_SAMPLES
         source_p = "sin({vcm_level} 0.25 %g)" % FIN
@@ -96,6 +139,12 @@ def pair_deck(run_dir, core, mode):
                          "%g {vcm_level - %g}" % (edge + 0.5e-9, LEVELS[index] / 2)]
         source_p = "pwl(" + " ".join(points_p) + ")"
         source_n = "pwl(" + " ".join(points_n) + ")"
+    trims = []
+    offsets = ""
+    if core == "core12":
+        trims = trim_sources(count)
+        offsets = " " + " ".join("off%d" % bit for bit in range(6))
+        count += len(TRIM_CODES)
     stop = (WARM + count + 1) * PERIOD
     lines = [
         ".include " + os.path.join(ROOT, "cells", "core34.spice"),
@@ -106,7 +155,9 @@ def pair_deck(run_dir, core, mode):
         "vinn inn_src 0 " + source_n,
         "rinp inp_src vinp 50",
         "rinn inn_src vinn 50",
-        "xadc vdd 0 vinp vinn vrefp vrefn vcm ibias phi1 phi2 out1p out1n d0 d1 d2 d3 front_end",
+        "xadc vdd 0 vinp vinn vrefp vrefn vcm ibias phi1 phi2 out1p out1n d0 d1 d2 d3%s front_end"
+        % offsets,
+    ] + trims + [
         "cdec0 d0 0 5f", "cdec1 d1 0 5f", "cdec2 d2 0 5f", "cdec3 d3 0 5f",
         # At the default tolerance the held error of a sample moves by up to
         # 0.4 mV at ss_cold, as much as the tracking figures themselves. At
@@ -312,10 +363,12 @@ def decision(high_t1, high_t2, vdd):
     return int(high_t1 > vdd / 2) + int(high_t2 > vdd / 2) - 1
 
 
-def fit_stage(inputs, decisions, residues, cubic=False):
-    """residue = gain * v (+ c3 * v^3) - dac * D + offset"""
+def fit_stage(inputs, decisions, residues, cubic=False, codes=None):
+    """residue = gain * v (+ c3 * v^3) - dac * D + offset (+ gain * trim_step * OFFSET)"""
     matrix = [[v] + ([v ** 3] if cubic else []) + [-d, 1.0]
               for v, d in zip(inputs, decisions)]
+    if codes is not None:
+        matrix = [row + [code] for row, code in zip(matrix, codes)]
     terms = solve(matrix, residues)
     left = [r - sum(t * m for t, m in zip(terms, row))
             for row, r in zip(matrix, residues)]
@@ -327,15 +380,15 @@ def sine_at(time):
     return 0.5 * math.sin(2 * math.pi * FIN * time)
 
 
-def fit_tracking(samples, vdd):
-    """Stage 1 from the sine: one delay, then gain, cubic, dac and offset."""
+def fit_tracking(samples, vdd, codes):
+    """Stage 1 from the sine: one delay, then gain, cubic, dac, offset and trim."""
     decisions = [decision(row[2], row[3], vdd) for row in samples]
     residues = [row[1] for row in samples]
     instants = [(WARM + index + 1) * PERIOD - SAMPLE_LAG for index in range(len(samples))]
 
     def error(delay):
         inputs = [sine_at(t + delay) for t in instants]
-        return fit_stage(inputs, decisions, residues, cubic=True)
+        return fit_stage(inputs, decisions, residues, cubic=True, codes=codes)
 
     # golden section on the delay, +-2 ns
     low, high = -2e-9, 2e-9
@@ -409,24 +462,25 @@ def characterise(run_dir, full=True):
 
     # stages 1 and 2
     count = SINE_SAMPLES if full else len(LEVELS)
-    pair = rows(texts["stage12"], count, "stage12")
+    pair = rows(texts["stage12"], count + len(TRIM_CODES), "stage12")
+    codes = [0] * count + TRIM_CODES
     if full:
-        delay, terms, rms = fit_tracking(pair, vdd)
-        gain, cubic_term, dac, offset = terms
+        delay, terms, rms = fit_tracking(pair, vdd, codes)
+        gain, cubic_term, dac, offset, trim = terms
         params.update(delay_s=delay, cubic=cubic_term / gain)
-        held = held_error(pair, delay, vdd)
+        held = held_error(pair[:count], delay, vdd)
         report.update(delay_ps=delay * 1e12, cubic_per_v2=cubic_term / gain,
                       tracking_error_rms_mv=math.sqrt(sum(e * e for e in held) / len(held)) * 1e3,
                       tracking_error_worst_mv=max(abs(e) for e in held) * 1e3)
     else:
         terms, rms = fit_stage([row[0] for row in pair],
                                [decision(row[2], row[3], vdd) for row in pair],
-                               [row[1] for row in pair])
-        gain, dac, offset = terms
+                               [row[1] for row in pair], codes=codes)
+        gain, dac, offset, trim = terms
         params.update(delay_s=0.0, cubic=0.0)
-    params.update(gain_1=gain, dac_1=dac, offset_1=offset)
+    params.update(gain_1=gain, dac_1=dac, offset_1=offset, trim_step=trim / gain)
     report.update(stage1_gain=gain, stage1_dac_v=dac, stage1_offset_mv=offset * 1e3,
-                  stage1_fit_residual_mv=rms * 1e3)
+                  stage1_fit_residual_mv=rms * 1e3, trim_step_mv=trim / gain * 1e3)
 
     terms, rms = fit_stage([row[1] for row in pair],
                            [decision(row[6], row[7], vdd) for row in pair],
@@ -484,7 +538,8 @@ def characterise(run_dir, full=True):
     for stage in range(1, 7):
         order += ["gain_%d" % stage, "dac_%d" % stage, "offset_%d" % stage,
                   "thresh_lo_%d" % stage, "thresh_hi_%d" % stage]
-    order += ["flash_0", "flash_1", "flash_2", "delay_s", "cubic", "noise_rms", "seed"]
+    order += ["flash_0", "flash_1", "flash_2", "delay_s", "cubic", "noise_rms", "seed",
+              "trim_step"]
     with open(os.path.join(run_dir, "params.txt"), "w") as handle:
         for name in order:
             handle.write("%s %.9g\n" % (name, params[name]))
