@@ -128,6 +128,60 @@ def sine_linearity(codes):
     }
 
 
+def ramp_fit(codes, ideals):
+    """Offset and gain error of a ramp, fitted over the samples that do not clip.
+
+    code - 127.5 = (1 + gain_error) (ideal - 127.5) + offset, by least squares.
+    A sample reading 0 or 255 is left out, because its error is the clip's.
+    The residual is the largest |code - fit| over the samples used.
+    """
+    if len(codes) != len(ideals):
+        raise AnalysisError(f"{len(codes)} codes for {len(ideals)} ideal values")
+    pairs = [(ideal - 127.5, code - 127.5) for code, ideal in zip(codes, ideals)
+             if LOWEST < code < HIGHEST]
+    if len(pairs) < 3:
+        raise AnalysisError(f"only {len(pairs)} unclipped samples to fit")
+    count = len(pairs)
+    mean_x = sum(x for x, _ in pairs) / count
+    mean_y = sum(y for _, y in pairs) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in pairs)
+    if spread == 0:
+        raise AnalysisError("the unclipped samples share one ideal value")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in pairs) / spread
+    offset = mean_y - slope * mean_x
+    residual = max(abs(y - (offset + slope * x)) for x, y in pairs)
+    return {"offset_codes": offset, "gain_error_pct": (slope - 1) * 100,
+            "residual_codes": residual, "used": count}
+
+
+def transition_fit(levels, codes):
+    """Offset and gain error from a slow static ramp, levels in LSB.
+
+    The transition to code n lies halfway between the last level that reads
+    under n and the first that reads n or more; its ideal place is n - 128.
+    A straight line through every transition found gives the offset at
+    mid-scale (in codes, positive when codes read high) and the gain error.
+    """
+    if len(levels) != len(codes):
+        raise AnalysisError(f"{len(levels)} levels for {len(codes)} codes")
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise AnalysisError("levels do not rise")
+    points = []
+    for code in range(LOWEST + 1, HIGHEST + 1):
+        first = next((index for index, read in enumerate(codes) if read >= code), None)
+        if first:
+            points.append((code - MIDSCALE, (levels[first - 1] + levels[first]) / 2))
+    if len(points) < 3:
+        raise AnalysisError(f"only {len(points)} transitions inside the ramp")
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / \
+        sum((x - mean_x) ** 2 for x, _ in points)
+    return {"offset_codes": -(mean_y - slope * mean_x) / slope,
+            "gain_error_pct": (1 / slope - 1) * 100, "transitions": count}
+
+
 def largest_error(codes, reference):
     """Largest |code - reference| over two streams of equal length."""
     if len(codes) != len(reference):

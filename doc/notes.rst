@@ -385,6 +385,42 @@ Residue error at ss_cold after the logic split
    reference ripple at its reading instant at about 0.02% FS. Not
    investigated further; the row is met with 0.146% to spare.
 
+Offset trim and calibration
+===========================
+
+Trim sign inverted
+   The first offset_trim had each plate sample the level it should hold on.
+   A plate whose bottom rises while stage 1 holds pulls its summing node and
+   so its output the other way, and code 31 read -26.6 mV instead of
+   +26.6 mV at tt in the offset_trim bench. The positive plate now samples
+   vpos and holds on vneg, the negative plate the opposite, so a positive
+   OFFSET raises the code as the calibration logic expects.
+
+Trim step against its limits after extraction
+   On the schematic the step read 0.859, 0.904 and 0.814 mV at tt, ss_cold
+   and ff_hot with 76 ladder units: the 2 x 2 um plate carries more edge
+   than a 5 x 5 um unit, so the MIM corners move it about 5% either way.
+   The drawn plates couple 9.91 fF instead of the device's 9.25 fF, which
+   was first taken to raise the step by 7%, and 82 units took the step at
+   ff_hot to 0.774 mV and the positive range to 23.99 mV against 23.44.
+   The extracted step had risen by only 2.5%, because the summing nodes
+   gained capacitance too. With 78 units the extracted step reads 0.854,
+   0.900 and 0.814 mV and the range at ff_hot 25.2 mV, 8% inside both
+   limits.
+
+Run time of the trim
+   Each 64:1 tree holds 126 NMOS switches, so the trim cell added about 264
+   transistors to every bench that holds stage 1, and the residue bench at
+   ff_hot went from 29 to 53 CPU seconds. A run with the trim code held
+   static took as long, so the cost is device evaluation, not switching.
+   A binary-weighted R-2R pair would take about 40 transistors, but its
+   most significant leg must match the rest to about 0.17% (one sigma) to
+   keep the step at mid-code within its limit, and with the kit's
+   res_high_po matching (3.47% um) that takes about a millimetre of
+   0.35 um poly a leg. The tree's ladder only needs each unit to match its
+   neighbour. The tree stays, and the benches were shortened instead
+   (next notes).
+
 Planted faults
 ==============
 

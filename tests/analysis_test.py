@@ -359,6 +359,55 @@ def sine_linearity_cli_cases():
 
 
 # ---------------------------------------------------------------- worst-of
+def ramp_fit_cases():
+    # the converter bench's ramp: code centres 2, 6, ..., 254
+    ideals = [2 + 4 * index for index in range(64)]
+
+    def converted(offset, gain_error):
+        return [max(0, min(255, math.floor(127.5 + (1 + gain_error) * (i - 127.5) + offset + 0.5)))
+                for i in ideals]
+
+    result = analysis.ramp_fit(ideals, ideals)
+    close("ramp fit, ideal: offset", result["offset_codes"], 0.0, 1e-12)
+    close("ramp fit, ideal: gain error", result["gain_error_pct"], 0.0, 1e-12)
+
+    # An offset of about 3 codes clips the top sample, which the fit leaves out.
+    codes = converted(2.97, 0.0)
+    result = analysis.ramp_fit(codes, ideals)
+    check("ramp fit, offset 2.97: top sample left out", result["used"] == 63, f"({result['used']})")
+    close("ramp fit, offset 2.97: offset", result["offset_codes"], 3.0, 1e-9)
+    close("ramp fit, offset 2.97: residual", result["residual_codes"], 0.0, 1e-9)
+
+    # a gain error of 0.5% moves the end samples by 0.63 codes
+    result = analysis.ramp_fit(converted(0.3, 0.005), ideals)
+    close("ramp fit, gain error 0.5%", result["gain_error_pct"], 0.5, 0.08)
+    # rounding alone leaves up to half a code, and the fitted line is not the true one
+    check("ramp fit, gain error 0.5%: residual under 0.6 code",
+          result["residual_codes"] < 0.6, f"({result['residual_codes']})")
+
+    # one code moved by two shows in the residual
+    codes = list(ideals)
+    codes[20] += 2
+    result = analysis.ramp_fit(codes, ideals)
+    close("ramp fit, one code off by 2: residual", result["residual_codes"], 2.0, 0.1)
+
+    # static transfer with offset and gain error, 1/16 LSB steps
+    levels = [(index - 2048) / 16 for index in range(4096)]
+    for offset, gain_error in ((0.0, 0.0), (2.97, 0.0), (-1.3, 0.002)):
+        codes = [max(0, min(255, math.floor(128 + (1 + gain_error) * level + offset)))
+                 for level in levels]
+        result = analysis.transition_fit(levels, codes)
+        close(f"transition fit {offset:+.2f}, {gain_error:.3f}: offset", result["offset_codes"],
+              offset, 0.07)
+        close(f"transition fit {offset:+.2f}, {gain_error:.3f}: gain error",
+              result["gain_error_pct"], gain_error * 100, 0.01)
+    check("transition fit: falling levels refused",
+          raises(lambda: analysis.transition_fit(levels[::-1], codes)))
+
+    check("ramp fit: unequal lengths refused", raises(lambda: analysis.ramp_fit(ideals, ideals[:-1])))
+    check("ramp fit: all clipped refused", raises(lambda: analysis.ramp_fit([0] * 64, ideals)))
+
+
 def worst_cases():
     values = [-0.9, 0.5, 0.7, -0.2]
     check("worst: negative first element", analysis.worst(values) == (0, -0.9),
@@ -407,7 +456,7 @@ except Exception as error:
 else:
     for group in (fft_cases, sine_cases, spectrum_cli_cases, linearity_cases,
                   linearity_cli_cases, sine_linearity_cases, sine_linearity_cli_cases,
-                  worst_cases, bad_input_cases):
+                  ramp_fit_cases, worst_cases, bad_input_cases):
         # A group that stops on an exception counts as one failure.
         try:
             group()
