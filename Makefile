@@ -114,7 +114,7 @@ crossings: rtl layout
 # three characterisation decks beside it; ten at once ran out of 24 GB, so
 # four run at a time.
 MISMATCH_JOBS ?= 4
-MISMATCH_FIGURES := cal_offset_code|cal_cycles|model_offset_codes|model_gain_error_pct|model_offset_after_codes|offset_left_codes|ramp_fit_offset_codes|ramp_fit_gain_error_pct|ramp_fit_residual_codes|ramp_error_codes|order_error_codes|overrange_error_codes|recovery_error_codes|power_mw
+MISMATCH_FIGURES := cal_offset_code|cal_cycles|model_trim_step_mv|ramp_fit_offset_codes|ramp_fit_gain_error_pct|ramp_fit_residual_codes|ramp_error_codes|order_error_codes|overrange_error_codes|recovery_error_codes|power_mw
 mismatch: rtl layout
 	@mkdir -p build/mismatch
 	-$(SIGNOFF) sim sweeps/mismatch.toml calibrated --corner tt --samples 10 -j $(MISMATCH_JOBS) \

@@ -8,8 +8,9 @@ largest code difference is printed as model_error_codes. The ramp moves
 4 LSB a period, so the model's tracking delay and noise are left out here.
 The model's static transfer, 1/16 LSB a step, gives the offset with its
 fraction and the gain error. With --calibrate the transistors calibrate
-their offset before the ramp (make mismatch), and the model's offset is
-printed again at the trim code they found."""
+their offset before the ramp (make mismatch). Under mismatch the block
+decks of the characterisation draw their own mismatch, not the converter
+deck's, so the model then stands for another sample of the same design."""
 
 import os
 import re
@@ -87,18 +88,6 @@ def main(calibrate):
     fit = analysis.transition_fit(levels, static)
     print("model_offset_codes = %.3f" % fit["offset_codes"])
     print("model_gain_error_pct = %.4f" % fit["gain_error_pct"])
-
-    # the same at the trim code that the transistors found
-    if calibrate:
-        found = re.findall(r"^cal_offset_code = (\S+)$", text, re.M)
-        if len(found) != 1:
-            raise characterise.CharacterisationError("the transistor run printed no trim code")
-        static = simulate.run(image, os.path.join(run_dir, "char", "params.txt"),
-                              [(level * LSB, 0.0) for level in levels], run_dir, "calibrated",
-                              offset=int(float(found[0])))
-        fit = analysis.transition_fit(levels, static)
-        print("model_offset_after_codes = %.3f" % fit["offset_codes"])
-        print("offset_left_codes = %.3f" % abs(fit["offset_codes"]))
 
 
 if __name__ == "__main__":

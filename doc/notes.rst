@@ -409,7 +409,7 @@ Trim step against its limits after extraction
    limits.
 
 Run time of the trim
-   Each 64:1 tree holds 126 NMOS switches, so the trim cell added about 264
+   Each 64:1 tree holds 126 NMOS switches, so the trim cell added 268
    transistors to every bench that holds stage 1, and the residue bench at
    ff_hot went from 29 to 53 CPU seconds. A run with the trim code held
    static took as long, so the cost is device evaluation, not switching.
@@ -419,7 +419,40 @@ Run time of the trim
    res_high_po matching (3.47% um) that takes about a millimetre of
    0.35 um poly a leg. The tree's ladder only needs each unit to match its
    neighbour. The tree stays, and the benches were shortened instead
-   (next notes).
+   (next note).
+
+Length of the trim and calibration benches
+   The first offset_trim deck stepped 16 codes after its warm-up and took
+   4.5 to 4.9 CPU minutes a corner, and its planted fault runs it again at
+   every corner. Over all 64 codes at tt every step had lain within 0.5% of
+   the others, so the deck now steps eight codes (both ends, both sides of
+   0 and of the carries into the two top bits), 2.5 minutes at tt. The
+   stages 3 and 4 characterisation deck had inherited the trim cell from
+   front_end.inc with nothing on its plates; it is dropped there, which
+   took the model bench at tt from 5.5 to 4.4 CPU minutes. The calibration
+   bench gives the search 40 cycles (it needs 39 to CALSEL's fall) and
+   probes five levels instead of seven.
+
+Calibration bench read one sample late
+   The first calibration deck applied each probe level one period early,
+   so every code it read belonged to the next sample (the centre of code 0
+   read 127). Each level is now applied 10 ns after the sample before it
+   is taken. Its probe levels had also come out wrong, because compose
+   reads "-0.25 -0.125" as one difference; they are computed from the
+   probe index.
+
+Model offset under mismatch is another sample's
+   The first calibrated mismatch run printed the model's offset at the
+   trim code that the transistors had found, as the offset left with its
+   fraction. It read 0.22, -0.45, 1.28 and -1.04 codes on seeds 1 to 4,
+   while every ramp, scrambled and over-range code of those seeds came out
+   exact on transistors. The model's block decks are circuits of their own
+   (front_end.inc), so each of their devices draws its own mismatch, not
+   that of the same device in the converter deck: under mismatch the model
+   stands for another sample of the design, and its offset is not the
+   converter's. The figure was dropped. The offset left on transistors is
+   bounded by the search itself (within one trim step below the
+   transition) and, in CI, by the calibration bench's probes.
 
 Planted faults
 ==============

@@ -4,7 +4,6 @@
 // +params=FILE   model parameters, one "name value" a line
 // +stimulus=FILE one sample a line: "vin slope" (V, V/s)
 // +codes=FILE    written: "sample code" for every valid output
-// +offset=N      stage 1 trim code, -32 to 31, held throughout (default 0)
 //
 // The clocks follow the converter benches: PHI1 rises 2.2 ns into each
 // 100 ns period and clocks the correction logic, PHI2 falls at its end and
@@ -36,22 +35,13 @@ module model_tb;
     logic [14:0] dec;
     logic [7:0]  code;
     logic        valid;
-    logic signed [5:0] trim = 6'sd0;
-
-    initial begin
-        int value;
-        if ($value$plusargs("offset=%d", value)) begin
-            if (value < -32 || value > 31) $fatal(1, "model_tb: +offset=%0d outside -32..31", value);
-            trim = 6'(value);
-        end
-    end
 
     lulpipe_model adc (
         .sample    (phi2),
         .vin       (vin),
         .vin_slope (vin_slope),
         .calsel    (1'b0),
-        .offset    (trim),
+        .offset    (6'sd0),
         .dec       (dec)
     );
 

@@ -24,9 +24,8 @@ def build(run_dir):
     return image
 
 
-def run(image, params, samples, run_dir, name, offset=0):
-    """samples: list of (vin, slope); returns one code per sample. offset is
-    the stage 1 trim code, held throughout."""
+def run(image, params, samples, run_dir, name):
+    """samples: list of (vin, slope); returns one code per sample."""
     stimulus = os.path.join(run_dir, name + ".stimulus")
     codes_path = os.path.join(run_dir, name + ".codes")
     with open(stimulus, "w") as handle:
@@ -35,8 +34,7 @@ def run(image, params, samples, run_dir, name, offset=0):
     if os.path.exists(codes_path):
         os.remove(codes_path)
     result = subprocess.run(["vvp", "-n", image, "+params=" + params,
-                             "+stimulus=" + stimulus, "+codes=" + codes_path,
-                             "+offset=%d" % offset],
+                             "+stimulus=" + stimulus, "+codes=" + codes_path],
                             capture_output=True, text=True)
     with open(os.path.join(run_dir, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
