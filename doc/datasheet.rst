@@ -19,8 +19,10 @@ common mode. Digital error correction aligns the stage decisions and adds
 them with overlap in a small synthesised block.
 
 The converter runs from 1.71 V to 1.89 V over -40 C to 125 C with a 1 V
-peak-to-peak differential full scale and dissipates 1.385 mW at
-typical conditions (converter.power_mw, CI run of commit 258e902).
+peak-to-peak differential full scale and dissipates 1.388 mW at
+typical conditions (converter.power_mw, CI run of commit 1922e96). A
+start-up calibration trims stage 1's offset in the analog domain to within
+a quarter of an LSB (section 11).
 
 2. Interface
 ============
@@ -55,6 +57,14 @@ The analog cell lulpipe has the ports in the table below.
      - output
      - t1 and t2 of stages 1 to 6 (DEC[2k-2], DEC[2k-1] for stage k), then
        the flash thermometer DEC[14:12]
+   * - CALSEL
+     - input
+     - while high, stage 1 and its two comparators sample VCM on both
+       sides, and the input switches stay open
+   * - OFFSET[5:0]
+     - input
+     - stage 1 offset trim code, two's complement, -32 to 31; 0 is the
+       untrimmed converter and positive codes raise the output code
 
 The input is sampled at the fall of PHI2. Every DEC bit is stable around
 each rise of PHI1, where the correction logic samples it. Stages 1 and 2
@@ -64,7 +74,9 @@ second, stages 5 and 6 the third and the flash the fourth.
 2.2 Correction logic
 --------------------
 
-The correction logic (rtl/correction.sv) has the ports below.
+The digital side of the IP (rtl/lulpipe_logic.sv) holds the correction
+logic (rtl/correction.sv) and the offset calibration (rtl/calibration.sv)
+and has the ports below.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +89,12 @@ The correction logic (rtl/correction.sv) has the ports below.
      - PHI1 of the analog cell
    * - rst_n
      - input
-     - asynchronous reset, active low, clears every alignment register
+     - asynchronous reset, active low, clears every alignment register,
+       OFFSET and CALSEL
+   * - cal
+     - input
+     - a rise starts an offset calibration (section 11); two flip-flops
+       synchronise it to clk
    * - dec[14:0]
      - input
      - DEC[14:0] of the analog cell
@@ -86,7 +103,14 @@ The correction logic (rtl/correction.sv) has the ports below.
      - registered output code
    * - valid
      - output
-     - high from the fourth rising clk after reset is released
+     - high from the fourth rising clk after reset is released, and low
+       from the start of a calibration until its first valid code
+   * - calsel
+     - output
+     - CALSEL of the analog cell
+   * - offset[5:0]
+     - output
+     - OFFSET[5:0] of the analog cell, held between calibrations
 
 The code of the sample taken at the fall of PHI2 is registered at the
 fourth rise of PHI1 that follows it, so the latency is four clock periods.
@@ -142,8 +166,9 @@ and the comparators) as their capacitance-only extractions, with the bias
 generator, the clock generator and the stage logic as schematics with
 junction areas and estimated wire loads. "Model" marks the real-number
 model parameterised from the block runs at the same corner. All figures
-come from the CI run of commit 258e902 on 2026-12-21 (.ci/run in a fresh
-clone, signoff run of both configurations).
+come from the CI run of commit 1922e96 on 2026-12-21 (.ci/run in a fresh
+clone held to two cores, signoff run of both configurations), at OFFSET 0
+with CALSEL low.
 
 .. list-table::
    :header-rows: 1
@@ -193,9 +218,9 @@ clone, signoff run of both configurations).
    * - Power from every bench source (converter.power_mw)
      - 3.5 mW at tt
      - extracted
-     - 1.385 mW
-     - 1.272 mW
-     - 1.558 mW
+     - 1.388 mW
+     - 1.275 mW
+     - 1.563 mW
    * - Model against transistors on the ramp (converter.model_error_codes)
      - 1 code
      - model, extracted
@@ -211,33 +236,33 @@ clone, signoff run of both configurations).
    * - Stage 1 residue error at the end of hold (residue.stage1_error_pct)
      - 0.25% FS
      - extracted
-     - 0.076%
+     - 0.086%
      - 0.059%
-     - 0.117%
+     - 0.120%
    * - Stage 1 settling to 0.25 mV (residue.stage1_settle_ns)
      - 40 ns
      - extracted
-     - 33.2 ns
-     - 34.6 ns
-     - 38.6 ns
+     - 33.9 ns
+     - 35.1 ns
+     - 39.0 ns
    * - Output common-mode drift, folded hold (residue.cm_drift_folded_mv)
      - 20 mV
      - extracted
-     - 12.5 mV
-     - 14.0 mV
+     - 12.6 mV
+     - 13.8 mV
      - 16.0 mV
    * - Output common-mode drift, telescopic hold (residue.cm_drift_telescopic_mv)
      - 20 mV
      - extracted
      - 10.7 mV
-     - 9.8 mV
-     - 17.0 mV
+     - 8.9 mV
+     - 17.5 mV
    * - Stage 1 held error on a 1.84 MHz sine, rms (model.tracking_error_rms_mv)
      - 1.57 mV
      - extracted
      - 0.38 mV
      - 0.28 mV
-     - 0.67 mV
+     - 0.69 mV
    * - OTA 1 DC gain, folded (ota_ac.gain_folded_db)
      - 64 dB
      - extracted
@@ -289,39 +314,39 @@ clone, signoff run of both configurations).
    * - SNDR, 1.838 MHz at -0.5 dBFS (model.sndr_db)
      - 46 dB, 48 dB stretch
      - model
-     - 49.35 dB
-     - 49.39 dB
-     - 49.16 dB
+     - 49.34 dB
+     - 49.38 dB
+     - 49.17 dB
    * - SFDR (model.sfdr_db)
      - 58 dB stretch
      - model
-     - 67.9 dB
-     - 67.2 dB
-     - 65.0 dB
+     - 67.8 dB
+     - 67.4 dB
+     - 65.1 dB
    * - ENOB (model.enob_bits)
      -
      - model
+     - 7.90
      - 7.91
-     - 7.91
-     - 7.87
+     - 7.88
    * - DNL, sine histogram (model.dnl_lsb)
      -
      - model
-     - 0.09 LSB
-     - 0.11 LSB
-     - 0.14 LSB
+     - 0.08 LSB
+     - 0.12 LSB
+     - 0.15 LSB
    * - INL, sine histogram (model.inl_lsb)
      -
      - model
-     - 0.14 LSB
+     - 0.15 LSB
      - 0.12 LSB
-     - 0.27 LSB
+     - 0.25 LSB
    * - Input-referred noise, estimate (model.noise_estimate_uv)
      -
      - .noise estimate, extracted
-     - 217 uV
-     - 185 uV
-     - 264 uV
+     - 218 uV
+     - 186 uV
+     - 265 uV
 
 The comparator rows are untrimmed thresholds of the extracted cells, mean
 plus and minus three sigma over 30 fixed-seed mismatch samples, against
@@ -470,7 +495,7 @@ inside one guard ring, with the latch mirrored about the same axis.
 Each cell has no DRC error in the kit's KLayout deck nor in Magic's full
 rules, matches its schematic in LVS and carries one row on itself alone.
 The table below gives them (signoff run of signoff/lulpipe_core.toml,
-CI run of commit 258e902, extracted, no mismatch).
+CI run of commit 1922e96, extracted, no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -485,12 +510,12 @@ CI run of commit 258e902, extracted, no mismatch).
      - ff_hot
    * - core12
      - 28 606 um2
-     - 1718 fF
+     - 1723 fF
      - Stage 1 Cs/Cf - 1 (cap_ratio)
      - 0.1% max
      - 0.012%
-     - 0.010%
-     - 0.013%
+     - 0.011%
+     - 0.014%
    * - core34
      - 24 089 um2
      - 1342 fF
@@ -504,9 +529,9 @@ CI run of commit 258e902, extracted, no mismatch).
      - 212 fF
      - Stage 1 charge injection, input referred (charge_injection)
      - 0.4 mV max
-     - 0.084 mV
-     - 0.068 mV
-     - 0.103 mV
+     - 0.082 mV
+     - 0.066 mV
+     - 0.101 mV
    * - bootstrap
      - 740 um2
      - 61 fF
@@ -532,10 +557,10 @@ CI run of commit 258e902, extracted, no mismatch).
      - -6.7, 0.9, 9.1 mV
      - 8.5, 1.9, -4.4 mV
 
-Each stage 1 summing node extracts to 63.4 fF, of which 21.75 fF couple it
-to its own Cs and Cf plates and are part of them. Besides Cs and Cf the
-node carries 46.3 to 47.7 fF with the idle input pair's gate
-(cap_ratio.stage1_sum_extra_ff). At the ff_hot OTA gain each fF there adds
+Each stage 1 summing node extracts to 64.4 fF of wiring, of which about
+22 fF couple it to its own Cs and Cf plates and are part of them. Besides
+Cs and Cf the node carries 56.2 to 58.6 fF with the idle input pair's gate
+and the offset trim's plate (cap_ratio.stage1_sum_extra_ff). At the ff_hot OTA gain each fF there adds
 0.0002% of stage 1 gain error. The stage 1 array extracts to 223.05 fF of
 Cs and 223.07 fF of Cf a side.
 
@@ -582,12 +607,14 @@ quantisation.
 10. Correction logic implementation
 ===================================
 
-rtl/correction.sv goes through the stock OpenROAD flow on
+rtl/lulpipe_logic.sv, with the correction logic and the calibration, goes
+through the stock OpenROAD flow on
 sky130_fd_sc_hd (flow/run.sh) at 10 MHz with a 5% derate, timed with the
 kit's slow library (ss, 100 C, 1.60 V) and fast library (ff, -40 C,
 1.95 V) one at a time.
 
-The table below gives the flow's figures (flow bench, same CI run).
+The table below gives the flow's figures (flow bench, CI run of commit
+1922e96).
 
 .. list-table::
    :header-rows: 1
@@ -600,13 +627,13 @@ The table below gives the flow's figures (flow bench, same CI run).
      - 0
    * - Setup slack, slow library (flow.setup_slack_slow_ns)
      - 0 ns min
-     - 18.9 ns
+     - 18.5 ns
    * - Hold slack, slow library (flow.hold_slack_slow_ns)
      - 0 ns min
-     - 0.62 ns
+     - 0.60 ns
    * - Setup slack, fast library (flow.setup_slack_fast_ns)
      - 0 ns min
-     - 19.5 ns
+     - 19.4 ns
    * - Hold slack, fast library (flow.hold_slack_fast_ns)
      - 0 ns min
      - 0.15 ns
@@ -618,21 +645,196 @@ The table below gives the flow's figures (flow bench, same CI run).
      - 0
 
 The worst setup path is the 20 ns bound on the asynchronous reset. The
-block holds 146 cells after synthesis, 36 of them flip-flops.
+block holds 225 cells after synthesis, 59 of them flip-flops (146 and 36
+before the calibration was added).
 
 The worst hold path at the fast library is a stage of the alignment shift
-register, pair1_d1[3] to pair1_d2[3]: the output of one dfrtp_1 wired
-straight to the input of the next, with no logic between them. Its data
-arrives 0.193 ns after the launching clock edge (clock to Q), the
-capturing flip-flop's clock arrives 0.021 ns later than the launching one,
-and the hold uncertainty of 0.05 ns and the library hold time of -0.019 ns
-(less 0.013 ns of reconvergence pessimism) leave 0.154 ns. Every alignment
+register, pair2_d1[1] to pair2_d2[1] in the CI run of 1922e96 (pair1_d1[3]
+to pair1_d2[3] before): the output of one dfrtp_1 wired straight to the
+input of the next, with no logic between them. In the run of 258e902 its
+data arrived 0.193 ns after the launching clock edge (clock to Q), the
+capturing flip-flop's clock 0.021 ns later than the launching one, and the
+hold uncertainty of 0.05 ns and the library hold time of -0.019 ns (less
+0.013 ns of reconvergence pessimism) left 0.154 ns; with the calibration
+placed beside it the worst such stage leaves 0.147 ns. Every alignment
 register has this shape, so its hold slack is set by clock to Q against
 the skew between neighbouring flip-flops of one balanced clock tree, and
 no logic or wire can shorten it further. The path report is written by
 flow/run.sh into sta_fast.log (make flow, 2026-12-21).
 
-11. Changes from the original design
+11. Offset calibration
+======================
+
+The shared OTAs are never idle, so their offset is never cancelled. Stage
+1's offset reaches the input as about 1.25 times the OTA's, and over ten
+mismatch seeds at tt the untrimmed converter's offset spreads over
+-3.07 to +1.97 codes (section 11.4). A calibration at start-up removes it in
+stage 1 itself, in the analog domain, so the calibrated transfer keeps all
+256 codes. Codes taken at one input level are one whole code in a
+noiseless transient and dithered by only about 0.06 LSB of noise on
+silicon, so their mean cannot resolve the offset. The logic instead
+searches the trim code by successive approximation on the 127/128
+transition, with the input of stage 1 switched to VCM.
+
+11.1 Offset trim
+----------------
+
+Two 2 x 2 um trim plates (9.2 fF each, the smallest cap_mim_m3_1) hang on
+stage 1's summing nodes inside core12's dummy ring. With u = OFFSET + 32,
+the positive plate samples vpos = tap(u) while stage 1 samples and holds on
+vneg = tap(64 - u) while it holds, and the negative plate does the
+opposite. The taps come from a ladder of 78 equal res_high_po units from
+VSS to VREFN, 65 taps 9.62 mV apart between 67 mV and 0.68 V, and two
+64:1 NMOS trees select them (cells/offset_trim.spice). The step referred
+to the input is 4 v_t Ctrim / (Cs + Cf), so it follows VREFN and two
+ratios only. At OFFSET 0 both levels sit on tap 32 and no charge moves.
+The plates add 10.2 fF to each summing node, which took stage 1 settling
+at ff_hot from 38.6 to 39.0 ns.
+
+The table below gives the trim with CALSEL high and 0.3 V on the input, on
+the extracted core12 (offset_trim bench, CI run of commit 1922e96). The
+bench steps OFFSET through -32, -31, -1, 0, 1, 15, 16 and 31, one code a
+period. A run through all 64 codes at tt, on the schematic core12 with a
+first ladder of 76 units, found every step between 0.8587 and 0.8592 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit (project)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Largest step (offset_trim.trim_step_mv)
+     - 0.977 mV (0.25 LSB)
+     - 0.854 mV
+     - 0.900 mV
+     - 0.814 mV
+   * - Smallest step (offset_trim.trim_step_min_mv)
+     -
+     - 0.853 mV
+     - 0.884 mV
+     - 0.813 mV
+   * - OFFSET 31 less OFFSET 0 (offset_trim.trim_range_pos_mv)
+     - 23.44 mV (6 LSB) min
+     - 26.4 mV
+     - 27.6 mV
+     - 25.2 mV
+   * - OFFSET 0 less OFFSET -32 (offset_trim.trim_range_neg_mv)
+     - 23.44 mV (6 LSB) min
+     - 27.3 mV
+     - 28.5 mV
+     - 26.0 mV
+   * - Offset at OFFSET 0, CALSEL high (offset_trim.cal_offset_mv)
+     -
+     - 0.09 mV
+     - 0.07 mV
+     - 0.11 mV
+   * - Step from the model's characterisation (model.trim_step_mv)
+     -
+     - 0.854 mV
+     - 0.893 mV
+     - 0.816 mV
+
+The 2 x 2 um plate carries more edge than a 5 x 5 um unit, so the MIM
+corners move the step by about 5% either way.
+
+11.2 Input selection
+--------------------
+
+CALSEL gates the phase of the two input bootstraps, so the input switches
+stay open and the driver sees no sampling charge. A third bootstrap, with
+its source on VCM, drives small NMOS switches from VCM onto stage 1's six
+bottom-plate nets and onto the inputs of stage 1's comparators, which see
+VINP and VINN through a small switch driven by the input bootstrap
+(cells/cal_input.spice). The gating adds two gate delays to the input
+switch's phase, which still ends after the top-plate switch has opened,
+so the sampling instant is unchanged.
+
+11.3 Calibration sequence
+-------------------------
+
+The table below gives the sequence in rising edges of clk (PHI1), with S
+the third edge after CAL rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Event
+   * - S
+     - CALSEL rises, VALID falls, OFFSET takes 0 as the first trial of its
+       most significant bit
+   * - S + 6, S + 12, ... S + 30
+     - a bit is decided on whether the code reaches 128, and the next bit
+       is tried; the code used is that of the second sample taken after
+       the trial
+   * - S + 36
+     - the last bit is decided, OFFSET is left set and CALSEL falls
+   * - S + 40
+     - VALID rises with the code of the first sample taken after CALSEL
+       fell
+   * - S + 40 = CAL + 43
+     - end of calibration, within the 100 cycles of the budget
+
+A code of 128 or more drops the trial bit, so an offset beyond the trim
+range saturates at -32 or 31 and never wraps. A CAL rise during a
+calibration is ignored. A reset clears OFFSET, CALSEL and VALID at once.
+The sample held during the PHI1 in which OFFSET changes mixes the old and
+new levels, which is why each decision waits six edges rather than five.
+
+11.4 Offset before and after calibration
+----------------------------------------
+
+The table below gives offset and gain error over ten mismatch seeds at tt,
+before and after calibration. The transistor figures come from `make
+mismatch` (sweeps/mismatch.toml, bench calibrated, commit 12d7e0c,
+2026-12-21), where each seed calibrates on transistors before the ramp.
+The search brackets each seed's untrimmed offset to one trim step. The
+model figures come from the model bench over the same seeds (same
+commit); the model's block decks draw their own mismatch, so they stand
+for ten other samples of the design. doc/sweeps.rst (2.1) lists every
+seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before calibration
+     - After calibration
+   * - Offset, transistors, from the search (codes)
+     - -3.07 to +1.97
+     - -0.22 to 0 on every seed
+   * - Trim code found (OFFSET)
+     -
+     - -9 to +13
+   * - Ramp, scrambled and over-range codes exact at tt
+     - 5 of 10 seeds (older record, commit 9496578, doc/sweeps.rst 2.2)
+     - 10 of 10 seeds
+   * - Code after the +0.6 V over-range exact at tt
+     -
+     - 9 of 10 seeds (seed 7 one code low)
+   * - Offset, model, static transfer (codes)
+     - -2.86 to +2.17
+     -
+   * - Gain error, model, static transfer
+     - -0.042% to -0.091%
+     - unchanged (the trim moves offset only)
+
+The offset left always lies below zero by up to one step, because the
+search keeps the largest code at which the converter still reads under
+128. The calibration bench (calibration.cal_offset_left_max_lsb, two
+seeds at tt, CI run of commit 1922e96) bounds it by probes 1/8 LSB apart:
+0.125 LSB on seed 1 and 0.25 LSB on seed 2, the latter at the row's
+limit, with OFFSET -5 and -9 found in 43 cycles and codes 0, 127, 128 and
+255 exact at their centres on both. Between them the trim step and the
+search keep the offset within the budget of 0.25 LSB on every seed. On
+ramp codes alone, which sit at code centres, a calibrated converter
+leaves nothing to fit, so the transistors' gain error is bounded only to
+about 0.4% there; the model puts it near -0.06%.
+
+
+12. Changes from the original design
 ====================================
 
 lulpipe carries over the shared-OTA 1.5-bit pipeline of "A low-power,
@@ -662,16 +864,16 @@ published results (section 4, table 1) beside this converter's.
      - 49.2 dB at 1.838 MHz, worst corner
    * - SFDR
      - 55.8 dB
-     - 65.0 dB (model), worst corner
+     - 65.1 dB (model), worst corner
    * - DNL
      - 1.75 LSB (10-bit)
      - 0.14 LSB (8-bit, model)
    * - INL
      - 1.95 LSB (10-bit)
-     - 0.27 LSB (8-bit, model)
+     - 0.25 LSB (8-bit, model)
    * - Power
      - 65 mW at 20 MS/s
-     - 1.385 mW at 10 MS/s (transistors, tt)
+     - 1.388 mW at 10 MS/s (transistors, tt)
 
 The original's DNL and INL are in LSB of its 10-bit scale, four times
 finer than this converter's LSB. Its SNR and SFDR were measured with a
@@ -696,7 +898,7 @@ The following changed, and why.
 - The common-mode feedback is sized against the drift that the original's
   conclusion blames for its lost linearity. Its output gates were widened
   until the refresh capacitors no longer slowed the differential settling,
-  and the output common mode drifts by at most 17.0 mV over a hold with
+  and the output common mode drifts by at most 17.5 mV over a hold with
   the signal path drawn.
 - The comparator keeps the Lewis-Gray latch with its threshold set by the
   W2/W1 ratio of its four linear-region inputs, and forms the flash as well.

@@ -9,8 +9,9 @@ benches and the stage 1 waveforms at ss_cold (cases D1 to D8), and the plan
 for the drawn core and the model from the specification and the landed
 project (cases E1 to E5). The signed-off converter was reviewed from the
 landed project, a repeated CI run and the model over ten mismatch samples
-(cases G1 to G8; G1 and G4 are taken with the offset calibration and the
-whole macro). The table below gives each failing case, its
+(cases G1 to G8; G4 is taken with the whole macro), and the plan for the
+modes from the plan and the landed project (cases H1 to H5). The table
+below gives each failing case, its
 severity, the fix taken into the design and the run that covers it. Runs
 named "signoff run" are the CI configurations signoff/lulpipe.toml and
 signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
@@ -236,6 +237,20 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
      - as D8
      - as D8
      - as D8
+   * - G1
+     - The mismatch record's error after offset removal rounds the offset
+       to a code and counts the clipped ends of the ramp: with an offset of
+       2.97 codes the code-254 sample can only read 255, and 255 less 3
+       reads as an error of two. The misses are mostly offset.
+     - misleads the record, hides the remedy
+     - The converter bench fits offset and gain error by least squares over
+       the ramp samples that do not clip and prints the largest error left
+       (ramp_fit_*), and the model's static transfer, 1/16 LSB a step,
+       gives the offset with its fraction (model_offset_codes). make
+       mismatch calibrates every seed first, records both fits, and runs
+       the model bench over the same ten seeds.
+     - make mismatch, doc/sweeps.rst; analysis tests of ramp_fit and
+       transition_fit
    * - G2
      - Stage 2 reads a systematic offset of 1.3 to 1.8 mV at its output at
        every corner without mismatch, where stages 1, 3 and 4 stay under
@@ -300,3 +315,50 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
        also takes a 20 mV differential step, whose overshoot bounds each
        margin from below: none overshoots at any corner (doc/notes.rst).
      - ota_ac, pm_* beside step_overshoot_* and step_pm_min_*, CI run of commit 258e902
+   * - H1
+     - An offset found by averaging codes cannot reach 0.25 LSB. A transient
+       has no noise, so codes at zero input are all one code and their mean
+       is a whole number.
+     - breaks the calibration budget
+     - The offset is corrected in stage 1 by an analog trim of at most
+       0.25 LSB a step, found by successive approximation on the 127/128
+       transition with CALSEL high (rtl/calibration.sv, cells/offset_trim.spice).
+     - offset_trim bench (trim_step, trim_range_*), calibration bench
+       (calibration_offset_left), make mismatch
+   * - H2
+     - Subtracting a code after the correction logic loses codes at both
+       ends, because the raw code already spans 0 to 255.
+     - breaks the over-range and ramp rows under mismatch
+     - The analog trim of H1; the correction logic is unchanged.
+     - converter bench (overrange_clipped at OFFSET 0), calibration bench
+       (codes 0 and 255 after calibration), make mismatch
+   * - H3
+     - A 0.05% trim step of the stage 1 DAC is about 0.1 fF, and the
+       smallest cap_mim_m3_1 is about 9 fF.
+     - the DAC trim row cannot be met as planned
+     - Taken with the stage 1 DAC trim, which is not built yet (listed in
+       signoff/pending). The offset trim already moves charge through the
+       smallest plate (9.2 fF) by a ladder voltage, not by a smaller
+       capacitor.
+     - none yet
+   * - H4
+     - A trim search that restarts its warm-up for each code costs about
+       100 CPU minutes at three corners, doubled by its fault.
+     - breaks CI
+     - Each trim bench is one transient with one warm-up. offset_trim
+       steps eight codes one a period after eight cycles, 2.5 to 4 CPU
+       minutes a corner. The calibration bench runs the whole search in
+       one transient (43 cycles) on two mismatch samples at tt.
+     - CI time in the README
+   * - H5
+     - A trim unit moved to the other side changes the differential gain
+       by about the square of the step, so the search picks the same code,
+       and a patch to the drawn core is never simulated.
+     - a planted fault that cannot fail
+     - The planted trim fault ties off the most significant select of the
+       vpos tree in offset_trim, a schematic cell that the trim bench
+       holds, and fails trim_range_negative. The search fault inverts the
+       decision sense and fails the logic bench.
+     - faults of signoff/lulpipe.toml (offset_trim_msb.patch,
+       cal_decision_sense.patch)
+

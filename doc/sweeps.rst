@@ -187,13 +187,244 @@ now holds at every crossing; the settling row at ss_hot holds with only
 2. Converter under mismatch
 ===========================
 
-`make mismatch` runs the converter bench at tt over ten fixed seeds with
-every device's mismatch on, as ``signoff sim sweeps/mismatch.toml converter
---corner tt --samples 10``. The offset is the mean of code minus ideal
-code over the 64 ramp samples, and the error after offset removal
-subtracts that offset rounded to a whole code.
+`make mismatch` runs the converter at tt over ten fixed seeds with every
+device's mismatch on. Since the offset calibration it runs the bench
+calibrated of sweeps/mismatch.toml (benches/converter.py --calibrate),
+which raises CAL after eight cycles, gives the search 40 cycles and then
+runs the converter bench's ramp, scrambled codes and over-range samples,
+and it runs the model bench over the same ten seeds. The older records
+(2.2 to 2.4) ran the converter bench without calibration; their offset is
+the mean of code minus ideal code over the 64 ramp samples, and their
+error after offset removal subtracts that offset rounded to a whole code,
+which counts the clipped ends of the ramp as errors (design review G1).
 
-2.1 Extracted core12, after the logic split
+2.1 Calibrated, drawn signal path
+---------------------------------
+
+This run was made on commit 12d7e0c on 2026-12-21, as ``signoff sim
+sweeps/mismatch.toml calibrated --corner tt --samples 10 -j 4`` held to
+six cores by ``taskset -c 2-7`` beside a CI run on the other two (68.5
+minutes, 243 CPU minutes), and the model bench over the same seeds as
+``signoff sim sweeps/mismatch.toml model --corner tt --samples 10 -j 2``
+(30 minutes on two cores). `make mismatch` runs both in turn.
+
+Each seed calibrated in 43 cycles, and no search saturated. The search
+itself brackets the offset that a seed had before calibration: with the
+trim code c found and one step s (0.218 to 0.219 LSB here, from each
+run's characterisation), the untrimmed offset lay in [-(c + 1) s, -c s)
+and the offset left lies in [-s, 0), that is between -0.22 and 0 codes,
+for every seed. The table below lists every seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - OFFSET found
+     - Offset before (codes)
+     - Ramp error (codes)
+     - Scrambled codes error (codes)
+     - Over-range error (codes)
+     - Error after over-range (codes)
+     - Power (mW)
+   * - 1
+     - -5
+     - 0.87 to 1.09
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.326
+   * - 2
+     - -9
+     - 1.75 to 1.97
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.346
+   * - 3
+     - -4
+     - 0.66 to 0.88
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.375
+   * - 4
+     - -8
+     - 1.53 to 1.75
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.329
+   * - 5
+     - -4
+     - 0.66 to 0.88
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.363
+   * - 6
+     - 0
+     - -0.22 to 0.00
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.407
+   * - 7
+     - -4
+     - 0.66 to 0.88
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1.389
+   * - 8
+     - -2
+     - 0.22 to 0.44
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.420
+   * - 9
+     - 1
+     - -0.44 to -0.22
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.363
+   * - 10
+     - 13
+     - -3.07 to -2.85
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.375
+
+Every ramp, scrambled and over-range code came out exact on all ten seeds,
+and nine of the ten meet every exact-code row of tt. Seed 7 read code 36
+for the centre of code 37 that follows the +0.6 V over-range sample, one
+code off. Its offset left lies in [-0.22, 0) codes like the others', so
+that sample carries at least 0.28 LSB of error from the over-range
+before it; without mismatch the converter reads it exactly at every
+corner (converter.recovery_error_codes 0). The offset left always lies
+below zero, by up to one step, which uses up to 0.22 of the half code
+that a centre has. Seed 7 stays listed in signoff/pending. Before calibration the offsets spread over -3.07 to
++1.97 codes (seed 10 the widest, -2.85 to -3.07), against -1 to +3.0
+codes in the older record (2.2), whose seeds drew a netlist without the
+trim cell. The ramp fit over the unclipped samples (calibrated.ramp_fit_*)
+reads 0.000 codes of offset, 0.0000% of gain error and 0 codes of
+residual on every seed: at code centres a calibrated converter with all
+codes exact leaves nothing to fit, so the fit bounds the transistors'
+gain error only to about 0.4% (half a code over the ramp), and the offset
+left is known to the search's step, not to the 1/16 LSB of a transition
+fit. The calibration bench of CI resolves it to 1/8 LSB with probes on
+seeds 1 and 2 (README, Results): within 0.125 and 0.25 LSB.
+
+The run also printed, and judged in a row that has since been dropped
+from sweeps/mismatch.toml, the model's offset at the trim code that each
+seed found. The model's block decks draw their own mismatch, not the
+converter deck's, so that figure belongs to another sample of the design
+(doc/notes.rst); it read 0.04 to 2.85 codes.
+
+The model bench over the same ten seeds gives the table below. Its
+offsets and gain errors are the model's static transfer at OFFSET 0 (1/16
+LSB a step), for a mismatch sample of each block deck rather than of the
+converter deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - SNDR (dB)
+     - SFDR (dB)
+     - DNL (LSB)
+     - INL (LSB)
+     - Offset, untrimmed (codes)
+     - Gain error (%)
+   * - 1
+     - 49.08
+     - 69.5
+     - 0.18
+     - 0.19
+     - 1.33
+     - -0.062
+   * - 2
+     - 49.04
+     - 66.8
+     - 0.17
+     - 0.25
+     - 1.50
+     - -0.058
+   * - 3
+     - 49.30
+     - 69.9
+     - 0.09
+     - 0.16
+     - 2.17
+     - -0.052
+   * - 4
+     - 49.09
+     - 67.5
+     - 0.12
+     - 0.19
+     - 0.71
+     - -0.050
+   * - 5
+     - 49.33
+     - 67.6
+     - 0.14
+     - 0.14
+     - 0.02
+     - -0.059
+   * - 6
+     - 49.11
+     - 69.2
+     - 0.13
+     - 0.20
+     - -0.39
+     - -0.061
+   * - 7
+     - 49.32
+     - 68.1
+     - 0.17
+     - 0.17
+     - -0.01
+     - -0.042
+   * - 8
+     - 49.15
+     - 70.3
+     - 0.09
+     - 0.14
+     - 0.39
+     - -0.091
+   * - 9
+     - 49.21
+     - 67.3
+     - 0.12
+     - 0.20
+     - -0.77
+     - -0.059
+   * - 10
+     - 49.24
+     - 69.5
+     - 0.17
+     - 0.21
+     - -2.86
+     - -0.062
+
+No code is missing on any seed, and SNDR stays within 49.04 to 49.33 dB
+against 49.34 dB without mismatch. The gain error spreads over -0.042 to
+-0.091% and the untrimmed offset over -2.86 to +2.17 codes.
+
+
+2.2 Extracted core12, after the logic split
 -------------------------------------------
 
 This run was made on commit 9496578 on 2026-12-21 (`make mismatch`, ten
@@ -308,7 +539,7 @@ row for the converter under mismatch; these misses are listed in
 signoff/pending, and a start-up offset calibration is the candidate
 remedy.
 
-2.2 Extracted core12, before the rise of the OTA currents
+2.3 Extracted core12, before the rise of the OTA currents
 ---------------------------------------------------------
 
 This run was made on commit b6c5a4b on 2026-12-21, with core12 from its
@@ -416,9 +647,9 @@ and 10) still have one code wrong on the ramp, so mismatch also moves
 individual transitions by up to a code. A start-up offset calibration is
 the candidate remedy. The specification has no row for the converter
 under mismatch; signoff/pending listed these misses until the run of
-2.1 took their place.
+2.2 took their place.
 
-2.3 Schematic core12
+2.4 Schematic core12
 --------------------
 
 An earlier run on commit eabaea5 on 2026-12-20, before core12 had its

@@ -28,15 +28,19 @@ differential full scale (Vref = 0.5 V), over -40 to 125 C.
                                          | DEC[14:0]
                                   +--------------+
                     PHI1 (clk) -->|  correction  |--> CODE[7:0], VALID
-                                  +--------------+
+                           CAL -->|  calibration |--> CALSEL, OFFSET[5:0]
+                                  +--------------+       (to stage 1)
 ```
 
 Each stage pair holds a core (OTA, switched-capacitor CMFB and both stages'
 capacitor arrays; core12 for stages 1 and 2, core34 for the others) and the
 bootstrapped switches, comparators and stage logic of its two stages
 (stage_pair). The correction logic (rtl/correction.sv) aligns the decisions
-and adds them with overlap. It runs inside the transistor transient through
-ngspice's d_cosim.
+and adds them with overlap. Beside it, the offset calibration
+(rtl/calibration.sv) searches a 6-bit analog offset trim of stage 1 by
+successive approximation while CALSEL switches stage 1's input to VCM.
+Both sit in rtl/lulpipe_logic.sv, which runs inside the transistor
+transient through ngspice's d_cosim.
 
 The signal path is drawn. Each block has one Magic Tcl script in layout/
 that places the kit's generated devices and draws its own wires, and the
@@ -49,14 +53,14 @@ and estimated wire loads.
 The table below lists the drawn cells with the matching each one needs and
 its row on the block alone. Every cell has no DRC error in the kit's
 KLayout deck nor in Magic's full rules and matches its schematic in LVS
-(signoff run of signoff/lulpipe_core.toml in the CI runs of commit 258e902,
+(signoff run of signoff/lulpipe_core.toml in the CI run of commit 1922e96,
 2026-12-21). Wiring is the extraction's capacitance (CELL.wiring_fF).
 
 | Cell | Script | Matching | Area (um2) | Wiring (fF) | Row on the block alone | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| core12 | core12.tcl | stage 1 and 2 arrays in common centroid in a ring of 32 dummies, ABBA pairs, interleaved sink and load units | 28 606 | 1718 | cap_ratio.stage1_ratio_error_pct, 0.1% max | 0.012 | 0.010 | 0.013 |
+| core12 | core12.tcl | stage 1 and 2 arrays in common centroid in a ring of 32 dummies, ABBA pairs, interleaved sink and load units, trim plates mirrored at the ends of the summing tracks | 28 606 | 1723 | cap_ratio.stage1_ratio_error_pct, 0.1% max | 0.012 | 0.011 | 0.014 |
 | core34 | core34.tcl | as core12, 16 active units in a ring of dummies | 24 089 | 1342 | cap_ratio34.stage3_ratio_error_pct, 0.1% max | 0.027 | 0.024 | 0.032 |
-| mdac_switches | mdac_switches.tcl | sides mirrored, Cs and Cf switches alike; stage 1 takes two slices | 2 962 | 212 | charge_injection.stage1_input_mv, 0.4 mV max | 0.084 | 0.068 | 0.103 |
+| mdac_switches | mdac_switches.tcl | sides mirrored, Cs and Cf switches alike; stage 1 takes two slices | 2 962 | 212 | charge_injection.stage1_input_mv, 0.4 mV max | 0.082 | 0.066 | 0.101 |
 | bootstrap | bootstrap.tcl | boost capacitor's bottom plate on the driven node | 740 | 61 | bootstrap.vgs_end_v at 1.25 V, 1.37 V min | 1.473 | 1.424 | 1.509 |
 | | | | | | bootstrap.ron_ohm, 2100 ohm max | 761 | 869 | 737 |
 | comparator | comparator.tcl | input and reference fingers interdigitated on one axis, latch mirrored | 431 | 54 | comparator.error_plus_quarter_mv and error_minus_quarter_mv, 12 mV | 1.07, 1.07 | -7.32, 8.69 | 2.44, 0.29 |
@@ -66,7 +70,8 @@ The comparator rows are nominal thresholds without mismatch. The locked
 threshold rows, with 30 mismatch samples, run on the same extracted cells
 in signoff/lulpipe.toml. cap_ratio also prints the capacitance on each
 summing node besides its own Cs and Cf, wiring and the gate of the idle
-input pair: 46.3 to 47.7 fF for stage 1 and 67.5 to 84.9 fF for stage 2
+input pair: 56.2 to 58.6 fF for stage 1, of which 10.2 fF are the offset
+trim's plate, and 67.5 to 84.9 fF for stage 2
 (cap_ratio.stage1_sum_extra_ff, stage2_sum_extra_ff), 43.4 to 46.1 fF for
 stage 3 and 69.3 to 75.3 fF for stage 4 (cap_ratio34).
 
@@ -102,6 +107,16 @@ separate digital block.
 | IBIAS | input | 10 uA reference current into the pin |
 | PHI1, PHI2 | input | 10 MHz non-overlapping clocks, at least 2 ns apart |
 | DEC[14:0] | output | t1 and t2 of stages 1 to 6 (DEC[2k-2], DEC[2k-1] for stage k), then the flash thermometer DEC[14:12] |
+| CALSEL | input | while high, stage 1 and its comparators sample VCM on both sides and the input switches stay open |
+| OFFSET[5:0] | input | stage 1 offset trim, two's complement, -32 to 31; 0 is the untrimmed converter, positive codes raise the code |
+
+The digital side (rtl/lulpipe_logic.sv) takes clk (PHI1), rst_n, CAL and
+DEC[14:0] and gives CODE[7:0], VALID, CALSEL and OFFSET[5:0]. A rise of
+CAL starts a calibration: CALSEL goes high, OFFSET is found bit by bit on
+whether the code reaches 128, six clock cycles a bit, then CALSEL falls
+and VALID rises 43 cycles after CAL with the first code taken after it.
+A reset clears OFFSET to 0. doc/datasheet.rst, section 11, gives the
+sequence and the trim.
 
 Sample n is taken at the fall of PHI2. Odd-stage and flash decisions are
 re-latched inside the IP (master latch in PHI1, slave in PHI2), so every DEC
@@ -131,9 +146,11 @@ where F is the number of flash bits set. The centre of code n lies at
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone (signoff
-run of signoff/lulpipe.toml and signoff/lulpipe_core.toml, commit 258e902,
-2026-12-21), which ended with SIGNOFF PASS on both configurations. The
+The figures below come from one run of `.ci/run` in a fresh clone held to
+two cores (signoff run of signoff/lulpipe.toml and
+signoff/lulpipe_core.toml, commit 1922e96, 2026-12-21), which ended with
+SIGNOFF PASS on both configurations. Every locked row is met at OFFSET 0
+with CALSEL low. The
 corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff,
 1.89 V, 125 C). Every drawn block (core12, core34, the bootstrap, the MDAC
 switch slice and both comparators) is simulated as its capacitance-only
@@ -150,14 +167,14 @@ parameterised from block runs at the same corner.
 | converter.order_error_codes, 12 scrambled codes | 0 at tt, 1 elsewhere | extracted | 0 | 0 | 0 |
 | converter.overrange_error_codes, +-0.6 V to 255 and 0 | 0 | extracted | 0 | 0 | 0 |
 | converter.recovery_error_codes, code after each over-range | 0 at tt, 1 elsewhere | extracted | 0 | 0 | 0 |
-| converter.power_mw | 3.5 mW at tt | extracted | 1.385 | 1.272 | 1.558 |
+| converter.power_mw | 3.5 mW at tt | extracted | 1.388 | 1.275 | 1.563 |
 | converter.model_error_codes, model against transistors on the ramp | 1 code | model and extracted | 0 | 0 | 0 |
 | startup.settle_cycles, all three OTAs | 20 cycles | extracted | 8 | 8 | 10 |
-| residue.stage1_error_pct | 0.25% FS | extracted | 0.076 | 0.059 | 0.117 |
-| residue.stage1_settle_ns, to 0.25 mV | 40 ns (project) | extracted | 33.2 | 34.6 | 38.6 |
-| residue.cm_drift_folded_mv | 20 mV | extracted | 12.5 | 14.0 | 16.0 |
-| residue.cm_drift_telescopic_mv | 20 mV | extracted | 10.7 | 9.8 | 17.0 |
-| model.tracking_error_rms_mv, 1.84 MHz sine, 16 samples | 1.57 mV (project) | extracted | 0.38 | 0.28 | 0.67 |
+| residue.stage1_error_pct | 0.25% FS | extracted | 0.086 | 0.059 | 0.120 |
+| residue.stage1_settle_ns, to 0.25 mV | 40 ns (project) | extracted | 33.9 | 35.1 | 39.0 |
+| residue.cm_drift_folded_mv | 20 mV | extracted | 12.6 | 13.8 | 16.0 |
+| residue.cm_drift_telescopic_mv | 20 mV | extracted | 10.7 | 8.9 | 17.5 |
+| model.tracking_error_rms_mv, 1.84 MHz sine, 16 samples | 1.57 mV (project) | extracted | 0.38 | 0.28 | 0.69 |
 | ota_ac.gain_folded_db | 64 dB min | extracted | 69.5 | 70.7 | 66.6 |
 | ota_ac.gain_telescopic_db | 64 dB min | extracted | 71.0 | 73.1 | 66.6 |
 | ota_ac.pm_folded_deg | 60 deg min | extracted | 84.0 | 87.6 | 83.6 |
@@ -170,13 +187,30 @@ parameterised from block runs at the same corner.
 | ota_ac.pm_telescopic_core34_deg | 60 deg min (project) | extracted | 88.4 | 93.0 | 88.0 |
 | ota_ac.cm_pm_folded_core34_deg | 45 deg min (project) | extracted | 80.9 | 78.5 | 81.5 |
 | ota_ac.cm_pm_telescopic_core34_deg | 45 deg min (project) | extracted | 85.5 | 82.9 | 85.8 |
-| model.sndr_db, 1.838 MHz at -0.5 dBFS, 4096 points | 46 dB min (48 dB stretch) | model | 49.35 | 49.39 | 49.16 |
-| model.sfdr_db | 58 dB stretch | model | 67.9 | 67.2 | 65.0 |
-| model.enob_bits | | model | 7.91 | 7.91 | 7.87 |
-| model.dnl_lsb, sine histogram | | model | 0.09 | 0.11 | 0.14 |
-| model.inl_lsb, sine histogram | | model | 0.14 | 0.12 | 0.27 |
-| model.stage2_offset_mv, at stage 2's output | | extracted | 0.06 | 0.06 | 0.04 |
-| model.noise_estimate_uv, input-referred (.noise estimate) | | extracted | 217 | 185 | 264 |
+| model.sndr_db, 1.838 MHz at -0.5 dBFS, 4096 points | 46 dB min (48 dB stretch) | model | 49.34 | 49.38 | 49.17 |
+| model.sfdr_db | 58 dB stretch | model | 67.8 | 67.4 | 65.1 |
+| model.enob_bits | | model | 7.90 | 7.91 | 7.88 |
+| model.dnl_lsb, sine histogram | | model | 0.08 | 0.12 | 0.15 |
+| model.inl_lsb, sine histogram | | model | 0.15 | 0.12 | 0.25 |
+| model.stage2_offset_mv, at stage 2's output | | extracted | 0.05 | 0.05 | 0.03 |
+| model.model_offset_codes, static transfer | | model | 0.028 | 0.031 | 0.036 |
+| model.model_gain_error_pct, static transfer | | model | -0.060 | -0.056 | -0.121 |
+| model.noise_estimate_uv, input-referred (.noise estimate) | | extracted | 218 | 186 | 265 |
+| offset_trim.trim_step_mv, largest step, CALSEL high | 0.977 mV (project) | extracted | 0.854 | 0.900 | 0.814 |
+| offset_trim.trim_step_min_mv | | extracted | 0.853 | 0.884 | 0.813 |
+| offset_trim.trim_range_pos_mv, OFFSET 31 less 0 | 23.44 mV min (project) | extracted | 26.4 | 27.6 | 25.2 |
+| offset_trim.trim_range_neg_mv, OFFSET 0 less -32 | 23.44 mV min (project) | extracted | 27.3 | 28.5 | 26.0 |
+| offset_trim.cal_offset_mv, offset with CALSEL high, OFFSET 0 | | extracted | 0.09 | 0.07 | 0.11 |
+| model.trim_step_mv, from the characterisation | | extracted | 0.854 | 0.893 | 0.816 |
+
+The calibration bench runs the whole converter on transistors at tt on
+mismatch samples 1 and 2, raises CAL after eight cycles and then converts
+five probes 1/8 LSB apart around mid-scale and four code centres
+(calibration.*, same run). The search took 43 cycles on both. Sample 1
+found OFFSET -5 and sample 2 OFFSET -9. The probes bound the offset left
+by 0.125 LSB on sample 1 and by 0.25 LSB on sample 2 (row: 0.25 LSB at
+most; the bound reads in steps of 1/8 LSB), and codes 0, 127, 128 and 255
+came out exact on both.
 
 The ota_ac bench also steps each of the four loops by 20 mV in its
 transient. None of them overshoots at any corner
@@ -187,9 +221,10 @@ AC margins above.
 The correction logic has no corner of its own. Its self-checking bench
 (logic.failures) and its Icarus reset test (logic.unknown_outputs) read 0
 and 0, and the stock OpenROAD flow on sky130_fd_sc_hd routes it with no
-violation (flow.route_violations 0). With a 5% derate its worst setup and
-hold slack are 18.9 ns and 0.62 ns at the slow library and 19.5 ns and
-0.15 ns at the fast one. The worst hold path is a flip-flop to flip-flop
+violation (flow.route_violations 0). The flow runs on the digital side
+with the calibration (rtl/lulpipe_logic.sv). With a 5% derate its worst
+setup and hold slack are 18.5 ns and 0.60 ns at the slow library and
+19.4 ns and 0.15 ns at the fast one. The worst hold path is a flip-flop to flip-flop
 stage of the alignment register, and the datasheet says why it holds.
 
 The drift rows read the output common mode from 6 ns after the start of
@@ -201,16 +236,20 @@ the residue bench as residue.cm_excursion_folded_mv and
 residue.cm_excursion_telescopic_mv (89 to 107 mV) and has no row. With
 the drawn bootstraps and switches the drift rows rose from 5 to 11 mV to
 10 to 17 mV, and stage 1 settling at ff_hot from 36.0 to 38.6 ns. The
+offset trim's plates (10.2 fF on each stage 1 summing node) took it to
+39.0 ns. The
 tracking row follows from the 48 dB stretch SNDR. Its derivation is given
 beside the row in signoff/lulpipe.toml.
 
-The five planted faults are caught: a stage 1 Cs unit wired to the other
+The seven planted faults are caught: a stage 1 Cs unit wired to the other
 side's plate fails LVS, a 20 um stub on one latch output of the stage
 comparator fails the comparator's own threshold row while LVS still
 matches, a vbpc bias device drawn one and a half times too wide fails
-ota_gain_folded, a vbnc bias device drawn ten times too wide fails the
-model's SNDR row, and one alignment register too few fails the logic
-bench.
+ota_gain_folded (61.5 dB at ff_hot), a vbnc bias device drawn ten times
+too wide fails the model's SNDR row (30.3 dB), one alignment register too
+few fails the logic bench, the search's decision sense inverted fails the
+logic bench (66 failures), and the offset trim's most significant select
+tied off fails trim_range_negative (13.0 to 14.3 mV).
 
 The comparator thresholds are untrimmed, as mean plus and minus three sigma
 over 30 fixed-seed mismatch samples, in mV of differential input, against a
@@ -237,11 +276,17 @@ devices (doc/notes.rst).
 
 Outside CI, `make crossings` ran the short benches at four more corners
 and the whole converter at ff, 1.71 V, 125 C, and `make mismatch` ran the
-converter over ten seeds. doc/sweeps.rst records both with every miss.
-Both records predate the drawn signal path (commit 9496578 and earlier),
-and neither was run again on it. The mismatch record stands in
-signoff/pending: five of the ten seeds move ramp codes, seed 3 by two and
-seed 5 by three codes, because the OTA offset is not cancelled.
+converter over ten seeds at tt. doc/sweeps.rst records both with every
+miss. The crossings record predates the drawn signal path (commit 9496578
+and earlier) and was not run again on it. The mismatch record of commit
+12d7e0c calibrates every seed on transistors first: each seed calibrated
+in 43 cycles from untrimmed offsets of -3.07 to +1.97 codes (bracketed by
+the search), every ramp, scrambled and over-range code came out exact on
+all ten seeds, and nine seeds met every exact-code row at tt. Seed 7 read
+the code after the +0.6 V over-range one low, and stays listed in
+signoff/pending. The model bench over the same seeds gave SNDR 49.04 to
+49.33 dB, DNL at most 0.18 LSB and INL at most 0.25 LSB, with no missing
+code.
 
 doc/datasheet.rst gives the converter as a datasheet, with the spectrum,
 DNL and INL at the worst corner, the OTA's loop gain, the stage 1 residue
@@ -249,8 +294,8 @@ transfer, the drawn blocks and the noise estimate.
 
 `signoff run --release` was tried on both configurations in a fresh clone
 of commit 284d826, and both ended with SIGNOFF PASS. It was not repeated
-on the drawn signal path. The project's own rows (mismatch_offset, see
-above, and the run-time rows, see Run time) stay listed in
+since. The project's own rows (the mismatch seed 7, the stage 1 DAC trim
+not built yet, and the run time on eight cores) stay listed in
 signoff/pending, and no release has been cut.
 
 ### Run time
@@ -260,30 +305,26 @@ SIGNOFF_JOBS), because a converter corner holds about 3.3 GB with the
 characterisation decks beside it. With six or eight at once two CI runs
 side by side ran out of the machine's 24 GB.
 
-The CI run above (commit 258e902) was held to six cores by `taskset -c
-2-7`, while a second run of the same commit held the other two. It took
-1733 s (28.9 minutes) of wall time and 110.4 minutes of CPU time (109.5
-user, 0.9 system, from the shell's `times` at the end of .ci/run). The
-second run, held to two cores by `taskset -c 0,1`, ended with SIGNOFF PASS
-on both configurations after 4598 s (76.6 minutes) of wall time and 150.9
-minutes of CPU time: the rows took 3530 s and the faults 1035 s. For its
-first 29 minutes the six-core run, and for 26 more the bench timings below,
-ran on the other cores.
+The CI run above (commit 1922e96) was held to two cores by `taskset -c
+0,1` while `make mismatch`'s converter runs held the other six. It ended
+with SIGNOFF PASS on both configurations after 4809 s (80.2 minutes) of
+wall time and 156.5 minutes of CPU time (155.6 user, 0.9 system, from the
+shell's `times` at the end of .ci/run): signoff/lulpipe.toml took 3873 s
+for its rows and 924 s for its five faults. Against the run of 258e902
+(76.6 minutes and 151 CPU minutes held to two cores), the offset
+calibration added the offset_trim bench and its fault at three corners,
+the calibration bench on two mismatch samples, and about 300 transistors
+(the trim cell's 268, the input selection's 24 and its bootstrap's 9) in
+every bench that holds stage 1.
 
-A third run, in a fresh clone of commit b9f67d5 (which changes only
-documents, plots and signoff/pending after 258e902), on all eight cores
-with nothing else on the machine, ended with SIGNOFF PASS on both
-configurations after 2501 s (41.7 minutes) of wall time and 172.2 minutes
-of CPU time (171.0 user, 1.2 system). The same work took 110 CPU minutes
-in the six-core run. A fourth run, of commit 9c01abf (one drawing
-procedure shared, cell geometry unchanged), on all eight cores alone,
-ended with SIGNOFF PASS on both configurations after 1527 s (25.5
-minutes) and 100.7 minutes of CPU time. CPU time on this machine
-therefore varies by more than half from run to run, and the two 8-core
-readings, 41.7 and 25.5 minutes, lie either side of the plan's aim of
-about 30 minutes. The row ci_time_8_cores stays in signoff/pending until
-the aim holds in repeated runs. The 2-core time (76.6 minutes) and the
-CPU time meet the plan's 100 minutes and 190 CPU minutes.
+@EIGHT_CORES@
+
+Earlier readings, for comparison: commit 258e902 took 28.9 minutes and
+110 CPU minutes held to six cores, commit b9f67d5 41.7 minutes and 172
+CPU minutes and commit 9c01abf 25.5 minutes and 101 CPU minutes on all
+eight cores alone. CPU time on this machine varies by more than half from
+run to run, so the aim of about 30 minutes on eight cores is not shown to
+hold, and ci_time_8_cores stays in signoff/pending.
 
 The table below gives the CPU time of each bench at tt, one process a
 bench, before the signal path was drawn (commit f31b449, core12 drawn)
@@ -301,6 +342,12 @@ unchanged.
 | ota_ac | 61 | 144 |
 | residue | 75 | 98 |
 | charge_injection, bootstrap, cap_ratio, cap_ratio34, comparator (lulpipe_core) | | 61, 9, 6, 5, 9 |
+
+The benches of the offset calibration took, at tt, one process a bench
+and beside other runs (working tree of commit 1922e96): offset_trim
+147 s, the calibration bench 577 s a mismatch sample, and the model bench
+263 s, against 331 s while its stages 3 and 4 deck still held a trim cell
+with nothing on its plates.
 
 Extraction adds devices (a multi-finger or m-multiplied device becomes
 one device a finger) and parsing time to every deck. ota_ac also grew
@@ -322,10 +369,10 @@ in signoff/pending.
 | --- | --- |
 | `make layout` | draws every drawn cell from its script in layout/ into build/layout/CELL.gds |
 | `make sim` | whole converter at typical, prints the 64 ramp codes with their ideal values |
-| `make flow` | the correction logic through the stock OpenROAD flow (flow/run.sh), prints its violations and slack |
+| `make flow` | the digital side (correction and calibration) through the stock OpenROAD flow (flow/run.sh), prints its violations and slack |
 | `make test` | what CI runs: builds the RTL and the layout, runs the directed test of the correction logic, the known-answer test of the tracking fit and the tests of analysis/ (each prints its passed and failed cases), then `signoff run` on both configurations in signoff/ side by side |
 | `make crossings` | short benches at ss_hot, ff_hot_low, ss_rc_low and ff_rc_high (sweeps/crossings.toml), the 38-sample tracking bench, the decoupling bench, and the converter at ff_hot_low |
-| `make mismatch` | the converter at tt over ten fixed seeds with every device's mismatch on (sweeps/mismatch.toml) |
+| `make mismatch` | the converter at tt over ten fixed seeds with every device's mismatch on, each calibrated on transistors before its ramp, then the model bench over the same seeds (sweeps/mismatch.toml) |
 | `make plots` | the datasheet's plots from a finished `make test` (doc/plot_datasheet.py, matplotlib from PyPI in a venv under build/) |
 
 `.ci/run` installs what is missing and calls `make test`. The picture of
