@@ -317,7 +317,16 @@ the calibration bench on two mismatch samples, and about 300 transistors
 (the trim cell's 268, the input selection's 24 and its bootstrap's 9) in
 every bench that holds stage 1.
 
-@EIGHT_CORES@
+A second run, in a fresh clone of commit 9014169 (which drops one figure
+from the calibrated mismatch run and changes comments after 1922e96), on
+all eight cores with nothing else on the machine, ended with SIGNOFF PASS
+on both configurations after 2588 s (43.1 minutes) of wall time and 150.7
+minutes of CPU time (149.8 user, 0.9 system): signoff/lulpipe.toml took
+2064 s for its rows and 512 s for its faults. Every figure it printed is
+the same as in the two-core run. The four-job cap of each configuration
+leaves cores idle there, and the converter bench alone took 18 CPU
+minutes at tt (one run of the working tree before commit 1922e96, beside
+other runs).
 
 Earlier readings, for comparison: commit 258e902 took 28.9 minutes and
 110 CPU minutes held to six cores, commit b9f67d5 41.7 minutes and 172
