@@ -13,6 +13,7 @@ module logic_bench;
     localparam int  CYCLE_LIMIT = CAPACITY + 100;
     localparam int  SHOWN       = 20;
     localparam int  SETTLE      = 6;        // edges from an OFFSET change to its decision
+    localparam int  LATENCY     = 5;        // edges from a sample to the one registering its code
     localparam int  CAL_BUDGET  = 100;      // cycles from a CAL rise to VALID
 
     // sample groups
@@ -25,6 +26,7 @@ module logic_bench;
     localparam int RAW_FLASH    = 6;
     localparam int FILLER       = 7;
     localparam int FULL_SCALE   = 8;
+    localparam int HELD_INPUT   = 9;
 
     function automatic string group_name(input int group);
         case (group)
@@ -36,6 +38,7 @@ module logic_bench;
             RAW_RANDOM:   return "raw random";
             RAW_FLASH:    return "raw flash";
             FULL_SCALE:   return "full scale";
+            HELD_INPUT:   return "held input";
             default:      return "filler";
         endcase
     endfunction
@@ -162,11 +165,13 @@ module logic_bench;
     int  resets = 0;
 
     // calibrations, each started by a CAL rise 30 ns after edge cal_edge
-    localparam int CALIBRATIONS = 8;
-    localparam int CAL_LOST     = 40;   // samples whose codes VALID withholds
-    int cal_edge     [CALIBRATIONS];
-    int cal_again    [CALIBRATIONS];    // edges to a second rise, 0 for none
-    bit cal_complete [CALIBRATIONS];
+    localparam int  CALIBRATIONS = 8;
+    localparam int  CAL_AFTER    = 39;  // samples from cal_edge on whose codes VALID withholds
+    localparam real HELD_LEVEL   = (40 - 127.5) * LSB;
+    int  cal_edge     [CALIBRATIONS];
+    int  cal_again    [CALIBRATIONS];   // edges to a second rise, 0 for none
+    bit  cal_complete [CALIBRATIONS];
+    bit  cal_held     [CALIBRATIONS];   // input held at HELD_LEVEL throughout
     int calibrations = 0;
     int completions  = 0;
 
@@ -266,12 +271,12 @@ module logic_bench;
             add_level(random_level(-0.6, 0.6), FILLER);
     endtask
 
-    // A reset after edge e loses samples e-3 to e+hold-1, whose decisions
+    // A reset after edge e loses samples e-4 to e+hold-2, whose decisions
     // straddle it. Fillers take those places and their codes are never
     // compared, only valid is.
     task automatic add_reset(input int hold, input real assert_ns, input real release_ns,
                              input bit switch_source);
-        repeat (3) add_filler();
+        repeat (LATENCY - 1) add_filler();
         reset_edge[resets]    = planned;
         reset_assert[resets]  = assert_ns;
         reset_hold[resets]    = hold;
@@ -283,21 +288,29 @@ module logic_bench;
     endtask
 
     // A CAL rise after edge c starts the search on edge c + 3, and VALID
-    // stays low from there for 40 edges, over the codes of samples c - 1 to
+    // stays low from there for 41 edges, over the codes of samples c - 2 to
     // c + 38. An aborted search masks only the samples given and leaves the
-    // rest to the reset that follows.
-    task automatic add_calibration(input int masked_after, input int again, input bit complete);
-        add_filler();
+    // rest to the reset that follows. A held calibration keeps the input at
+    // HELD_LEVEL from sample c - 2 to the first valid code.
+    task automatic add_masked(input bit held);
+        if (held)
+            add_level(HELD_LEVEL, FILLER);
+        else
+            add_filler();
         masked[planned - 1] = 1'b1;
+    endtask
+
+    task automatic add_calibration(input int masked_after, input int again, input bit complete,
+                                   input bit held = 1'b0);
+        repeat (LATENCY - 3) add_masked(held);
         cal_edge[calibrations]     = planned;
         cal_again[calibrations]    = again;
         cal_complete[calibrations] = complete;
+        cal_held[calibrations]     = held;
         calibrations++;
         if (complete) completions++;
-        repeat (masked_after) begin
-            add_filler();
-            masked[planned - 1] = 1'b1;
-        end
+        repeat (masked_after) add_masked(held);
+        if (held) add_level(HELD_LEVEL, HELD_INPUT);
     endtask
 
     task automatic add_full_scale();
@@ -335,16 +348,17 @@ module logic_bench;
         // start-up calibration, then full scale
         add_level(random_level(-0.6, 0.6), RANDOM_LEVEL);
         add_level(random_level(-0.6, 0.6), RANDOM_LEVEL);
-        add_calibration(CAL_LOST - 1, 0, 1'b1);
+        add_calibration(CAL_AFTER, 0, 1'b1);
         add_full_scale();
 
         // random levels across and beyond the range
         // Calibrations in the stream: one with a second CAL rise while it
-        // runs, one cut by a reset, and two back to back with a single valid
-        // code between them.
+        // runs, one cut by a reset, two back to back with a single valid
+        // code between them, and one with the input held far from mid-scale,
+        // whose first valid code must be the input's and not that of VCM.
         for (int i = 0; i < 1500; i++) begin
             add_level(random_level(-0.6, 0.6), RANDOM_LEVEL);
-            if (i == 300)  add_calibration(CAL_LOST - 1, 12, 1'b1);
+            if (i == 300)  add_calibration(CAL_AFTER, 12, 1'b1);
             if (i == 600)  add_reset(2, 30.0, 40.0, 1'b0);
             if (i == 900) begin
                 add_calibration(20, 0, 1'b0);
@@ -352,11 +366,12 @@ module logic_bench;
             end
             if (i == 1100) add_reset(0, 10.0, 60.0, 1'b0);
             if (i == 1300) begin
-                add_calibration(CAL_LOST - 1, 0, 1'b1);
+                add_calibration(CAL_AFTER, 0, 1'b1);
                 add_level(random_level(-0.6, 0.6), RANDOM_LEVEL);
-                add_calibration(CAL_LOST - 1, 0, 1'b1);
+                add_calibration(CAL_AFTER, 0, 1'b1);
                 add_full_scale();
             end
+            if (i == 1450) add_calibration(CAL_AFTER, 0, 1'b1, 1'b1);
         end
 
         // every code centre
@@ -440,10 +455,10 @@ module logic_bench;
     // A level's code follows the trim that the model sees as it samples.
     always @(negedge phi2) begin
         logic [14:0] flash_word, pair3_word, pair2_word, pair1_word;
-        flash_word = word_at(taken - 3);
-        pair3_word = word_at(taken - 2);
-        pair2_word = word_at(taken - 1);
-        pair1_word = word_at(taken);
+        flash_word = word_at(taken - 4);
+        pair3_word = word_at(taken - 3);
+        pair2_word = word_at(taken - 2);
+        pair1_word = word_at(taken - 1);
         raw_dec = {flash_word[14:12], pair3_word[11:8], pair2_word[7:4], pair1_word[3:0]};
         if (taken < planned) begin
             at_vcm[taken] = (calsel === 1'b1);
@@ -524,7 +539,7 @@ module logic_bench;
             fail($sformatf("calsel %b offset %0d 0.1 ns after reset", calsel, offset));
     end
 
-    // Code of sample s is registered on edge s + 4. It counts only from the
+    // Code of sample s is registered on edge s + 5. It counts only from the
     // fourth edge after a release, because the first three carry decisions
     // captured before or during reset.
     always @(posedge phi1) begin
@@ -534,7 +549,7 @@ module logic_bench;
         if (rst_n) after_release++;
         reset_seen = 1'b0;
         #1;
-        s = e - 4;
+        s = e - LATENCY;
         if (!rst_n || after_release < 4) begin
             checks++;
             if (valid !== 1'b0)
@@ -544,7 +559,7 @@ module logic_bench;
             checks++;
             if (valid !== 1'b0)
                 fail($sformatf("edge %0d: valid %b during a calibration", e, valid));
-        end else if (s < planned) begin
+        end else if (s >= 0 && s < planned) begin
             checks++;
             checked[s]++;
             if (valid !== 1'b1 || code !== expected[s])
@@ -651,9 +666,16 @@ module logic_bench;
                     fail($sformatf("edge %0d: calibration took %0.1f cycles", e,
                                    ($realtime - cal_rise_ns[started - 1]) / 100.0));
                 checks++;
-                if (e < 5 || at_vcm[e - 4] || !at_vcm[e - 5])
+                if (e <= LATENCY || at_vcm[e - LATENCY] || !at_vcm[e - LATENCY - 1])
                     fail($sformatf("edge %0d: first valid code is not the first after calsel fell",
                                    e));
+                if (cal_held[started - 1]) begin
+                    checks++;
+                    if (code !== level_code(HELD_LEVEL + input_offset + trim_step * offset))
+                        fail($sformatf("edge %0d: first valid code %0d, not %0d of the held input",
+                                       e, code,
+                                       level_code(HELD_LEVEL + input_offset + trim_step * offset)));
+                end
             end
         end
         last_calsel = calsel;
@@ -669,7 +691,7 @@ module logic_bench;
 
     initial begin
         wait (planned > 0);
-        wait (edges >= planned + 6);
+        wait (edges >= planned + LATENCY + 2);
         #10;
         for (int s = 0; s < planned; s++)
             if (required[s]) begin

@@ -18,10 +18,11 @@
 //     residue_1 = gain_1 * v1 - dac_1 * D1 + offset_1 + gain_1 * trim_step * OFFSET
 //
 // The flash reads the stage 6 residue against three thresholds. Decisions
-// leave on dec[] as the IP's latches hand them on: a sample's stages 1-2
-// reach the first rising clk after its sampling edge, stages 3-4 the second,
-// stages 5-6 the third and the flash the fourth. The parameters are read
-// from the file named by +params=FILE.
+// leave on dec[] as the IP's re-latches hand them on. Counting the rises of
+// clk from 0 at the one that ends the sampling gap, a sample's stages 1-2
+// are captured at rise 1, stages 3-4 at rise 2, stages 5-6 at rise 3 and
+// the flash at rise 4. The parameters are read from the file named by
+// +params=FILE.
 
 `timescale 1ns / 1ps
 
@@ -118,11 +119,11 @@ module lulpipe_model (
     endfunction
 
     // ------------------------------------------------------------ pipeline
-    // decisions of the last four samples, newest first
-    logic [14:0] word [0:3];
+    // decisions of the last five samples, newest first
+    logic [14:0] word [0:4];
 
     initial begin
-        for (int k = 0; k < 4; k++) word[k] = '0;
+        for (int k = 0; k < 5; k++) word[k] = '0;
         dec  = '0;
     end
 
@@ -145,11 +146,9 @@ module lulpipe_model (
         t[14:12] = {v > flash_thresh[2], v > flash_thresh[1], v > flash_thresh[0]};
 
         // hand-on delays of the IP's latches
-        word[3] = word[2];
-        word[2] = word[1];
-        word[1] = word[0];
+        for (k = 4; k > 0; k--) word[k] = word[k-1];
         word[0] = t;
-        dec = {word[3][14:12], word[2][11:8], word[1][7:4], word[0][3:0]};
+        dec = {word[4][14:12], word[3][11:8], word[2][7:4], word[1][3:0]};
     end
 
 endmodule

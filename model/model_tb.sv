@@ -8,7 +8,7 @@
 // The clocks follow the converter benches: PHI1 rises 2.2 ns into each
 // 100 ns period and clocks the correction logic, PHI2 falls at its end and
 // takes the sample. Sample s is taken at (s + 1) * 100 ns and its code is
-// registered four PHI1 edges later.
+// registered at the fifth PHI1 edge after that, as on transistors.
 
 `timescale 1ns / 1ps
 
@@ -80,7 +80,7 @@ module model_tb;
         $fclose(stimulus);
 
         // drain the pipeline
-        repeat (6) @(posedge phi1);
+        repeat (7) @(posedge phi1);
         #1;
         if (written != samples)
             $fatal(1, "model_tb: %0d codes for %0d samples", written, samples);
@@ -89,7 +89,7 @@ module model_tb;
     end
 
     // ------------------------------------------------------------ codes
-    // The edge that registers sample s is the (s + 4)th after reset.
+    // The edge that registers sample s is the (s + 5)th after reset.
     initial begin
         edges = 0;
         written = 0;
@@ -99,8 +99,8 @@ module model_tb;
         if (rst_n) begin
             edges++;
             #1;
-            if (valid && edges - 4 < samples) begin
-                $fdisplay(codes, "%0d %0d", edges - 4, code);
+            if (valid && edges >= 5 && edges - 5 < samples) begin
+                $fdisplay(codes, "%0d %0d", edges - 5, code);
                 written++;
             end
         end
