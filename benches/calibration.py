@@ -15,8 +15,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import characterise                  # noqa: E402
 
-FIGURES = ["samples_read", "cal_offset_code", "cal_cycles", "cal_offset_left_max_lsb",
-           "cal_centre_error_codes"]
+FIGURES = ["samples_read", "cal_offset_code", "cal_cycles", "cal_first_code_error_codes",
+           "cal_offset_left_max_lsb", "cal_centre_error_codes"]
 
 
 def main():

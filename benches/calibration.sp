@@ -7,7 +7,8 @@ lulpipe calibration: offset calibration on transistors, then code centres
 * then four code centres. Sample s is taken at the fall of PHI2 near
 * (s + 1) * 100 ns, its level is applied 10 ns after the sample before it
 * was taken, and its code is read at (s + 5) * 100 ns + 50 ns. The input sits at the
-* centre of code 200 during the calibration, which CALSEL must keep out.
+* centre of code 200 during the calibration, which CALSEL must keep out, and
+* the first code flagged valid after it must be code 200.
 
 .param lsb   = {1.0 / 256}
 .param ncal  = 40
@@ -15,7 +16,9 @@ lulpipe calibration: offset calibration on transistors, then code centres
 .param tcal  = 800n
 .csparam tcal = {tcal}
 .param first = {8 + ncal}
-.param hold  = {(200 - 127.5) * lsb}
+.param held_code = 200
+.csparam held_code = {held_code}
+.param hold  = {(held_code - 127.5) * lsb}
 
 * probes, then the centres of codes 0, 127, 128 and 255
 .param p0 = {-0.25 * lsb}
@@ -110,6 +113,10 @@ end
 let tvalid = 0
 meas tran tvalid when v(valid)=0.5 rise=1 from=$&tcal
 let cal_cycles = ceil((tvalid - tcal) / 100e-9)
+let first_code = -1000
+let tfirst_code = tvalid + 50e-9
+meas tran first_code find code at=$&tfirst_code
+let first_error = abs(floor(first_code + 0.5) - held_code)
 let selected = 0
 meas tran selected find v(calsel) at=$&tfirst
 if selected gt 0.8
@@ -179,6 +186,7 @@ end
 echo "samples_read = $&read"
 echo "cal_offset_code = $&offset_code"
 echo "cal_cycles = $&cal_cycles"
+echo "cal_first_code_error_codes = $&first_error"
 echo "cal_offset_left_max_lsb = $&bound"
 echo "cal_centre_error_codes = $&worst"
 .endc

@@ -67,9 +67,10 @@ The analog cell lulpipe has the ports in the table below.
        untrimmed converter and positive codes raise the output code
 
 The input is sampled at the fall of PHI2. Every DEC bit is stable around
-each rise of PHI1, where the correction logic samples it. Stages 1 and 2
-reach the first rise of PHI1 after the sampling instant, stages 3 and 4 the
-second, stages 5 and 6 the third and the flash the fourth.
+each rise of PHI1, where the correction logic samples it. Counting the
+rises of PHI1 from 0 at the one that ends the sampling gap, stages 1 and 2
+are captured at rise 1, stages 3 and 4 at rise 2, stages 5 and 6 at rise 3
+and the flash at rise 4.
 
 2.2 Correction logic
 --------------------
@@ -112,8 +113,9 @@ and has the ports below.
      - output
      - OFFSET[5:0] of the analog cell, held between calibrations
 
-The code of the sample taken at the fall of PHI2 is registered at the
-fourth rise of PHI1 that follows it, so the latency is four clock periods.
+The code of the sample taken at the fall of PHI2 is registered at rise 4,
+the fifth rise of PHI1 after the sampling instant, so the latency is four
+clock periods and the gap.
 The logic computes
 
     code = clip(126 + F + sum over k = 1..6 of (t1_k + t2_k - 1) * 2^(7-k), 0, 255)
@@ -767,21 +769,22 @@ the third edge after CAL rises.
        most significant bit
    * - S + 6, S + 12, ... S + 30
      - a bit is decided on whether the code reaches 128, and the next bit
-       is tried; the code used is that of the second sample taken after
+       is tried; the code used is that of the first sample taken after
        the trial
    * - S + 36
      - the last bit is decided, OFFSET is left set and CALSEL falls
-   * - S + 40
+   * - S + 41
      - VALID rises with the code of the first sample taken after CALSEL
        fell
-   * - S + 40 = CAL + 43
+   * - S + 41 = CAL + 44
      - end of calibration, within the 100 cycles of the budget
 
 A code of 128 or more drops the trial bit, so an offset beyond the trim
 range saturates at -32 or 31 and never wraps. A CAL rise during a
 calibration is ignored. A reset clears OFFSET, CALSEL and VALID at once.
 The sample held during the PHI1 in which OFFSET changes mixes the old and
-new levels, which is why each decision waits six edges rather than five.
+new levels, so each decision reads the code of the sample taken at the
+end of that period, registered at the fifth edge after the trial.
 
 11.4 Offset before and after calibration
 ----------------------------------------

@@ -10,7 +10,8 @@ for the drawn core and the model from the specification and the landed
 project (cases E1 to E5). The signed-off converter was reviewed from the
 landed project, a repeated CI run and the model over ten mismatch samples
 (cases G1 to G8; G4 is taken with the whole macro), and the plan for the
-modes from the plan and the landed project (cases H1 to H5). The table
+modes from the plan and the landed project (cases H1 to H5). Case L1 was
+found in the landed calibration logic. The table
 below gives each failing case, its
 severity, the fix taken into the design and the run that covers it. Runs
 named "signoff run" are the CI configurations signoff/lulpipe.toml and
@@ -348,7 +349,7 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
      - Each trim bench is one transient with one warm-up. offset_trim
        steps eight codes one a period after eight cycles, 2.5 to 4 CPU
        minutes a corner. The calibration bench runs the whole search in
-       one transient (43 cycles) on two mismatch samples at tt.
+       one transient (44 cycles) on two mismatch samples at tt.
      - CI time in the README
    * - H5
      - A trim unit moved to the other side changes the differential gain
@@ -361,4 +362,11 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
        decision sense and fails the logic bench.
      - faults of signoff/lulpipe.toml (offset_trim_msb.patch,
        cal_decision_sense.patch)
+   * - L1
+     - The first valid code after calibration came from VCM: busy cleared
+       four edges after CALSEL fell, one short of the IP's latency.
+     - wrong code flagged valid
+     - busy clears five edges after CALSEL falls; the model hands
+       decisions on at the IP's latency.
+     - logic bench, calibration_first_code
 

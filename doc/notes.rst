@@ -454,6 +454,26 @@ Model offset under mismatch is another sample's
    bounded by the search itself (within one trim step below the
    transition) and, in CI, by the calibration bench's probes.
 
+First valid code after calibration taken at VCM
+   After a calibration the first code flagged valid was the conversion of
+   the last sample taken at VCM, not of the input. The search cleared its
+   busy flag four edges after CALSEL fell, but the IP registers a sample's
+   code at the fifth rise of PHI1 after its sampling instant, because odd
+   stages and the flash are re-latched. The model handed decisions on one
+   edge earlier than the IP, so the logic bench saw the right code, and
+   the calibration bench read only probes near mid-scale, where a VCM code
+   looks like a probe's. The model now hands decisions on at the IP's
+   latency, and the logic bench holds its input at the centre of code 40
+   through one calibration: on the old logic it failed 77 checks over its
+   seven cases, the held calibration's first valid code reading 128 (124
+   beyond the trim range) instead of 40 (37). The calibration bench now
+   also reads the first valid code with the input at the centre of code
+   200 (calibration.cal_first_code_error_codes): with the old logic it read
+   127 on mismatch samples 1 and 2 at tt (signoff sim, calibration, tt,
+   2026-12-22). busy now clears five edges after CALSEL falls, so CAL to
+   VALID takes 44 cycles. The decisions of the search were always made on
+   the first sample after each trial, as the datasheet now says.
+
 Planted faults
 ==============
 

@@ -14,11 +14,12 @@ module calibration (
     output logic              busy
 );
 
-    // Edges from an OFFSET change to its decision. The sample taken at the
-    // next fall of PHI2 is the first clean one, the next is used for margin,
-    // and its code is registered four edges later.
+    // Edges from an OFFSET change to its decision, and from the fall of
+    // CALSEL to the edge that registers the first code sampled after it.
+    // The sample held in the PHI1 where OFFSET changes mixes both trims, so
+    // each decision uses the first sample taken after the change.
     localparam int SETTLE  = 6;
-    localparam int LATENCY = 4;
+    localparam int LATENCY = 5;
 
     typedef enum logic [1:0] {IDLE, SEARCH, FINISH} state_t;
 

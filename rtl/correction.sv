@@ -3,9 +3,9 @@
 // ==========================================================================
 // dec holds t1 and t2 of stages 1 to 6 (dec[2k-2], dec[2k-1] for stage k),
 // then the flash thermometer dec[14:12]. The bits of one sample reach the
-// rising clock edge in four steps: stages 1-2 on the first edge after the
-// sample, stages 3-4 on the second, stages 5-6 on the third, the flash on the
-// fourth, because odd stages and the flash are re-latched inside the IP.
+// rising clock edge in four steps: stages 1-2 on the second edge after the
+// sample, stages 3-4 on the third, stages 5-6 on the fourth, the flash on the
+// fifth, because odd stages and the flash are re-latched inside the IP.
 
 `timescale 1ns / 1ps
 

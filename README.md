@@ -113,8 +113,10 @@ separate digital block.
 The digital side (rtl/lulpipe_logic.sv) takes clk (PHI1), rst_n, CAL and
 DEC[14:0] and gives CODE[7:0], VALID, CALSEL and OFFSET[5:0]. A rise of
 CAL starts a calibration: CALSEL goes high, OFFSET is found bit by bit on
-whether the code reaches 128, six clock cycles a bit, then CALSEL falls
-and VALID rises 43 cycles after CAL with the first code taken after it.
+whether the code reaches 128, six clock cycles a bit, each bit decided on
+the first sample taken after its trial. CALSEL then falls, and VALID rises
+five edges later, 44 cycles after CAL, with the code of the first sample
+taken after CALSEL fell.
 A reset clears OFFSET to 0. doc/datasheet.rst, section 11, gives the
 sequence and the trim.
 
@@ -357,6 +359,11 @@ and beside other runs (working tree of commit 1922e96): offset_trim
 147 s, the calibration bench 577 s a mismatch sample, and the model bench
 263 s, against 331 s while its stages 3 and 4 deck still held a trim cell
 with nothing on its plates.
+
+The first valid code after calibration is checked by one more
+calibration, with the input held at the centre of code 40, in each of the
+logic bench's seven Icarus runs, and by one measure in the calibration
+deck's existing transient. Neither adds a simulation to CI.
 
 Extraction adds devices (a multi-finger or m-multiplied device becomes
 one device a finger) and parsing time to every deck. ota_ac also grew
