@@ -827,10 +827,11 @@ seed.
 The offset left always lies below zero by up to one step, because the
 search keeps the largest code at which the converter still reads under
 128. The calibration bench (calibration.cal_offset_left_max_lsb, two
-seeds at tt, CI run of commit 1922e96) bounds it by probes 1/8 LSB apart:
+seeds at tt, CI run of commit 9b8a58e) bounds it by probes 1/8 LSB apart:
 0.125 LSB on seed 1 and 0.25 LSB on seed 2, the latter at the row's
-limit, with OFFSET -5 and -9 found in 43 cycles and codes 0, 127, 128 and
-255 exact at their centres on both. Between them the trim step and the
+limit, with OFFSET -5 and -9 found in 44 cycles, the first valid code
+equal to the held input's (code 200) and codes 0, 127, 128 and 255 exact
+at their centres on both. Between them the trim step and the
 search keep the offset within the budget of 0.25 LSB on every seed. On
 ramp codes alone, which sit at code centres, a calibrated converter
 leaves nothing to fit, so the transistors' gain error is bounded only to

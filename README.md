@@ -208,11 +208,16 @@ parameterised from block runs at the same corner.
 The calibration bench runs the whole converter on transistors at tt on
 mismatch samples 1 and 2, raises CAL after eight cycles and then converts
 five probes 1/8 LSB apart around mid-scale and four code centres
-(calibration.*, same run). The search took 43 cycles on both. Sample 1
-found OFFSET -5 and sample 2 OFFSET -9. The probes bound the offset left
-by 0.125 LSB on sample 1 and by 0.25 LSB on sample 2 (row: 0.25 LSB at
-most; the bound reads in steps of 1/8 LSB), and codes 0, 127, 128 and 255
-came out exact on both.
+(calibration.*, CI run of commit 9b8a58e held to two cores, 2026-12-22,
+SIGNOFF PASS on both configurations, with the worst figure of every
+other row equal to the run above). CAL to VALID took 44 cycles on both
+(calibration.cal_cycles), and the first code flagged valid, with the
+input at the centre of code 200 through the calibration, read 200 on both
+(calibration.cal_first_code_error_codes 0). Sample 1 found OFFSET -5 and
+sample 2 OFFSET -9. The probes bound the offset left by 0.125 LSB on
+sample 1 and by 0.25 LSB on sample 2 (row: 0.25 LSB at most; the bound
+reads in steps of 1/8 LSB), and codes 0, 127, 128 and 255 came out exact
+on both.
 
 The ota_ac bench also steps each of the four loops by 20 mV in its
 transient. None of them overshoots at any corner
@@ -329,6 +334,13 @@ the same as in the two-core run. The four-job cap of each configuration
 leaves cores idle there, and the converter bench alone took 18 CPU
 minutes at tt (one run of the working tree before commit 1922e96, beside
 other runs).
+
+The CI run of commit 9b8a58e (the first valid code after calibration),
+in a fresh clone with an empty HOME, held to two cores by `taskset -c 0,1`
+with nothing else on the other six, ended with SIGNOFF PASS on both
+configurations after 4579 s (76.3 minutes) of wall time and 144.5 minutes
+of CPU time (142.8 user, 1.7 system): signoff/lulpipe.toml took 3618 s
+for its rows and 946 s for its five faults.
 
 Earlier readings, for comparison: commit 258e902 took 28.9 minutes and
 110 CPU minutes held to six cores, commit b9f67d5 41.7 minutes and 172
