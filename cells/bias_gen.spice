@@ -45,11 +45,11 @@ xms3c    vbnt   vbpc    ps3    vdd    sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 a
 
 * ---------------------------------------------------------- vbias_cmfb
 * One fifth of an OTA output branch, whose whole load follows cmfb, so both
-* load units are diodes here. xmcd is 7 um instead of 4.8 um to lift
-* vbias_cmfb by about 12 mV, which offsets the charge that the CMFB switches
-* leave and centres the output common mode within 7 mV at every corner.
-xmcf     lr     vbias_cmfb vdd vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=1   ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmcd     lr     vbias_cmfb vdd vdd    sky130_fd_pr__pfet_01v8 w=7   l=1   ad=2.03  as=2.03  pd=14.58 ps=14.58
+* load units are diodes here, 4.8/0.5 as in the OTA. xmcd is 7 um instead
+* of 4.8 um to lift vbias_cmfb, which offsets the charge that the CMFB
+* switches leave.
+xmcf     lr     vbias_cmfb vdd vdd    sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmcd     lr     vbias_cmfb vdd vdd    sky130_fd_pr__pfet_01v8 w=7   l=0.5 ad=2.03  as=2.03  pd=14.58 ps=14.58
 xmck     vbias_cmfb vbpc lr    vdd    sky130_fd_pr__pfet_01v8 w=16  l=1   ad=4.64  as=4.64  pd=32.58 ps=32.58
 xmcc     vbias_cmfb vbnc nc    vss    sky130_fd_pr__nfet_01v8 w=5.2 l=0.8 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xmcs     nc     vbn     vss    vss    sky130_fd_pr__nfet_01v8 w=6   l=2   ad=1.74  as=1.74  pd=12.58 ps=12.58

@@ -63,16 +63,19 @@ xmntp   outp  vbnt    ctp   vss   sky130_fd_pr__nfet_01v8 w={26*scale} l=0.8 ad=
 * ------------------------------------------------------- cascoded loads
 * The whole load follows cmfb, in two instances for two mismatch draws.
 * With half of it on vbp the common mode took 20 ns to recover from the
-* switch charge at the start of each hold. Wide and long, so the loads add
-* about 1 mV of input offset. vbpc leaves each load about 0.07 V above its
-* saturation voltage, which the gain at ff, 125 C needs. The wide cascodes
-* keep 1.25 V within reach at ss, 1.71 V, 125 C, where each device needs
-* 0.2 V.
-xmlap   lp    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmlbp   lp    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
+* switch charge at the start of each hold. Short units, because their gates
+* load the CMFB sense capacitors: at 4.8/0.5 cmfb follows about 0.58 of an
+* output common-mode step, and the common mode recovers from the charge
+* taken at the start of each hold with about 1.5 ns at ff, 125 C. The
+* offset trim takes out the mismatch that the small gate area adds to the
+* input offset. vbpc leaves each load above its saturation voltage, which
+* the gain at ff, 125 C needs. The wide cascodes keep 1.25 V within reach
+* at ss, 1.71 V, 125 C, where each device needs 0.2 V.
+xmlap   lp    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmlbp   lp    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
 xmlkp   outp  vbpc    lp    vdd   sky130_fd_pr__pfet_01v8 w={80*scale} l=1 ad={23.2*scale} as={23.2*scale} pd={160*scale+0.58} ps={160*scale+0.58}
-xmlan   ln    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmlbn   ln    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=1 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmlan   ln    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmlbn   ln    cmfb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 m={5*scale}  mult={5*scale}  ad=1.392 as=1.392 pd=10.18 ps=10.18
 xmlkn   outn  vbpc    ln    vdd   sky130_fd_pr__pfet_01v8 w={80*scale} l=1 ad={23.2*scale} as={23.2*scale} pd={160*scale+0.58} ps={160*scale+0.58}
 
 .ends ota_shared

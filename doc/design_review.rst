@@ -11,7 +11,7 @@ project (cases E1 to E5). The signed-off converter was reviewed from the
 landed project, a repeated CI run and the model over ten mismatch samples
 (cases G1 to G8; G4 is taken with the whole macro), and the plan for the
 modes from the plan and the landed project (cases H1 to H5). Case L1 was
-found in the landed calibration logic. The table
+found in the landed calibration logic, and case L2 in the residue bench. The table
 below gives each failing case, its
 severity, the fix taken into the design and the run that covers it. Runs
 named "signoff run" are the CI configurations signoff/lulpipe.toml and
@@ -369,4 +369,9 @@ signoff/lulpipe_core.toml at tt, ss_cold and ff_hot.
      - busy clears five edges after CALSEL falls; the model hands
        decisions on at the IP's latency.
      - logic bench, calibration_first_code
-
+   * - L2
+     - The staircase-only residue bench, read from late points, missed
+       28.5 mV of drift after full-scale and over-range swings.
+     - drift row missed
+     - 4.8/0.5 loads: the common-mode loop recovers in 1.5 ns.
+     - residue, cm_drift_folded

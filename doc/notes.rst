@@ -474,6 +474,36 @@ First valid code after calibration taken at VCM
    VALID takes 44 cycles. The decisions of the search were always made on
    the first sample after each trial, as the datasheet now says.
 
+Output common-mode drift after large swings
+   The drift rows read 16.0 and 17.5 mV at ff_hot on the nine-level
+   staircase, but the folded drift passed 20 mV when OTA 1 swung between
+   full-scale residues of opposite sign or came back from an over-range
+   sample. The residue bench now holds those cases, and each drift window
+   takes its values at both ends: the simulator's 1 ns points had let the
+   window start up to a nanosecond late, on the rising tail of the kick,
+   which hid up to 6 mV. On the old design the folded drift then read
+   28.5 mV at ff_hot. The waveforms showed no slow drift: about 100 mV of
+   charge taken from the outputs at the start of each hold, recovered with
+   about 3.3 ns at ff_hot, left the common mode still 20 to 28 mV below
+   its end value 6 ns in after large swings. The CMFB sense capacitors
+   drive the gates of the whole load, whose 4.8/1 units held cmfb to 0.46
+   of an output common-mode step. Three load units were tried on the
+   extracted core at ff_hot (load and vbias_cmfb replica alike): 3.6/0.75
+   gave 18.2 mV, 2.4/0.5 13.6 mV and 4.8/0.5 8.3 mV of folded drift. With
+   4.8/0.5 cmfb follows 0.58 of a step, the lower overdrive adds
+   transconductance, and the common mode recovers with about 1.5 ns. The
+   loads also sit further from their knee, so every gain row rose by about
+   1 dB. Larger CMFB capacitors (1.5 times) gave 19.6 mV and raised the
+   settling time, and refresh capacitors equal to the sense capacitors
+   20.3 mV. With 4.8/0.5 in core12 and core34 the folded drift is 10.3 mV
+   at ff_hot, 5.9 mV at tt and 16.4 mV at ss_cold. At ss_cold both the old
+   and the new design dip about 15 mV between 10 and 20 ns of a hold after
+   a full-scale swing, while the starved fold node recovers; the old
+   design's slower tail had hidden part of it in the window, where it read
+   13.9 mV. 4.8/0.75 traded ss_cold (13.5 mV) for ff_hot (18.7 mV) and was
+   not kept. The planted vbpc fault now leaves core12 at 64.4 dB at ff_hot
+   and takes core34 to 63.1 dB, so that row catches it.
+
 Planted faults
 ==============
 

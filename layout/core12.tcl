@@ -75,7 +75,7 @@ set cmfbcaps {
     {mim csn 10.15 10.15 cmfb_out outn}
 }
 
-set loads [unitrow load pfet 4.8 1 PNNPPNNPPNNPPNNPPNNP {P lp N ln} cmfb_in vdd]
+set loads [unitrow load pfet 4.8 0.5 PNNPPNNPPNNPPNNPPNNP {P lp N ln} cmfb_in vdd]
 
 set pairs {
     {mos mtail0 pfet 4.8 1    10 vbp  vdd   tailp vdd}

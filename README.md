@@ -234,17 +234,23 @@ setup and hold slack are 18.5 ns and 0.60 ns at the slow library and
 19.4 ns and 0.15 ns at the fast one. The worst hold path is a flip-flop to flip-flop
 stage of the alignment register, and the datasheet says why it holds.
 
-The drift rows read the output common mode from 6 ns after the start of
-each hold to its end. The first nanoseconds hold the charge that the
-output bootstraps and the MDAC switches take from the outputs, which the
-common-mode loop removes within a few of its 2.5 ns time constants. The
-excursion from VCM over the whole hold, that kick included, is printed by
-the residue bench as residue.cm_excursion_folded_mv and
-residue.cm_excursion_telescopic_mv (89 to 107 mV) and has no row. With
-the drawn bootstraps and switches the drift rows rose from 5 to 11 mV to
-10 to 17 mV, and stage 1 settling at ff_hot from 36.0 to 38.6 ns. The
-offset trim's plates (10.2 fF on each stage 1 summing node) took it to
-39.0 ns. The
+The residue bench holds a nine-level staircase, six samples of full
+scale alternating in sign, and four over-range samples of +-0.6 V each
+followed by in-range samples. The residue error and drift rows read every
+in-range sample; the settling row reads the staircase, and the worst
+in-range sample's settling is printed as residue.stage1_settle_all_ns
+(43.7 ns at ff_hot, 41.4 ns at ss_cold and 39.9 ns at tt, listed in
+signoff/pending against the 40 ns line). The drift rows read the output
+common mode from 6 ns after the start of each hold to its end, the
+window's values at both ends included. The first nanoseconds hold the
+charge, about 100 mV of common mode, that the output bootstraps and the
+MDAC switches take from the outputs, which the common-mode loop removes
+with about 1.5 ns at ff_hot. The excursion from VCM over the whole hold,
+that kick included, is printed by the residue bench as
+residue.cm_excursion_folded_mv and residue.cm_excursion_telescopic_mv
+(106 to 143 mV) and has no row. The worst folded drift, 16.4 mV at
+ss_cold, comes after a full-scale swing, while the starved fold node
+recovers. The
 tracking row follows from the 48 dB stretch SNDR. Its derivation is given
 beside the row in signoff/lulpipe.toml.
 
@@ -252,7 +258,7 @@ The seven planted faults are caught: a stage 1 Cs unit wired to the other
 side's plate fails LVS, a 20 um stub on one latch output of the stage
 comparator fails the comparator's own threshold row while LVS still
 matches, a vbpc bias device drawn one and a half times too wide fails
-ota_gain_folded (61.5 dB at ff_hot), a vbnc bias device drawn ten times
+core34_gain_folded (63.1 dB at ff_hot), a vbnc bias device drawn ten times
 too wide fails the model's SNDR row (30.3 dB), one alignment register too
 few fails the logic bench, the search's decision sense inverted fails the
 logic bench (66 failures), and the offset trim's most significant select
