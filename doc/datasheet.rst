@@ -19,8 +19,8 @@ common mode. Digital error correction aligns the stage decisions and adds
 them with overlap in a small synthesised block.
 
 The converter runs from 1.71 V to 1.89 V over -40 C to 125 C with a 1 V
-peak-to-peak differential full scale and dissipates 1.388 mW at
-typical conditions (converter.power_mw, CI run of commit 1922e96). A
+peak-to-peak differential full scale and dissipates 1.387 mW at
+typical conditions (converter.power_mw, CI run of commit a33781d). A
 start-up calibration trims stage 1's offset in the analog domain to within
 a quarter of an LSB (section 11).
 
@@ -168,7 +168,7 @@ and the comparators) as their capacitance-only extractions, with the bias
 generator, the clock generator and the stage logic as schematics with
 junction areas and estimated wire loads. "Model" marks the real-number
 model parameterised from the block runs at the same corner. All figures
-come from the CI run of commit 1922e96 on 2026-12-21 (.ci/run in a fresh
+come from the CI run of commit a33781d on 2026-12-23 (.ci/run in a fresh
 clone held to two cores, signoff run of both configurations), at OFFSET 0
 with CALSEL low.
 
@@ -220,7 +220,7 @@ with CALSEL low.
    * - Power from every bench source (converter.power_mw)
      - 3.5 mW at tt
      - extracted
-     - 1.388 mW
+     - 1.387 mW
      - 1.275 mW
      - 1.563 mW
    * - Model against transistors on the ramp (converter.model_error_codes)
@@ -232,57 +232,57 @@ with CALSEL low.
    * - Start-up after a 1 us supply ramp (startup.settle_cycles)
      - 20 cycles
      - extracted
-     - 8
-     - 8
-     - 10
+     - 6
+     - 7
+     - 7
    * - Stage 1 residue error at the end of hold (residue.stage1_error_pct)
      - 0.25% FS
      - extracted
-     - 0.086%
-     - 0.059%
-     - 0.120%
+     - 0.081%
+     - 0.055%
+     - 0.123%
    * - Stage 1 settling to 0.25 mV (residue.stage1_settle_ns)
      - 40 ns
      - extracted
-     - 33.9 ns
-     - 35.1 ns
-     - 39.0 ns
+     - 34.0 ns
+     - 35.4 ns
+     - 39.2 ns
    * - Output common-mode drift, folded hold (residue.cm_drift_folded_mv)
      - 20 mV
      - extracted
-     - 12.6 mV
-     - 13.8 mV
-     - 16.0 mV
+     - 5.9 mV
+     - 16.4 mV
+     - 10.3 mV
    * - Output common-mode drift, telescopic hold (residue.cm_drift_telescopic_mv)
      - 20 mV
      - extracted
-     - 10.7 mV
-     - 8.9 mV
-     - 17.5 mV
+     - 2.8 mV
+     - 7.7 mV
+     - 5.0 mV
    * - Stage 1 held error on a 1.84 MHz sine, rms (model.tracking_error_rms_mv)
      - 1.57 mV
      - extracted
-     - 0.38 mV
-     - 0.28 mV
-     - 0.69 mV
+     - 0.36 mV
+     - 0.26 mV
+     - 0.64 mV
    * - OTA 1 DC gain, folded (ota_ac.gain_folded_db)
      - 64 dB
      - extracted
-     - 69.5 dB
-     - 70.7 dB
-     - 66.6 dB
+     - 70.5 dB
+     - 71.5 dB
+     - 67.6 dB
    * - OTA 1 DC gain, telescopic (ota_ac.gain_telescopic_db)
      - 64 dB
      - extracted
-     - 71.0 dB
-     - 73.1 dB
-     - 66.6 dB
+     - 72.0 dB
+     - 74.0 dB
+     - 67.5 dB
    * - OTA 1 phase margin, folded (ota_ac.pm_folded_deg)
      - 60 deg
      - extracted
      - 84.0 deg
-     - 87.6 deg
-     - 83.6 deg
+     - 87.7 deg
+     - 83.7 deg
    * - OTA 1 phase margin, telescopic (ota_ac.pm_telescopic_deg)
      - 60 deg
      - extracted
@@ -292,63 +292,73 @@ with CALSEL low.
    * - OTA 1 common-mode loop margin, folded (ota_ac.cm_pm_folded_deg)
      - 45 deg
      - extracted
-     - 79.8 deg
-     - 77.6 deg
-     - 80.8 deg
+     - 75.2 deg
+     - 75.4 deg
+     - 76.0 deg
    * - OTA 1 common-mode loop margin, telescopic (ota_ac.cm_pm_telescopic_deg)
      - 45 deg
      - extracted
-     - 84.9 deg
-     - 82.6 deg
-     - 85.5 deg
+     - 78.5 deg
+     - 78.7 deg
+     - 78.9 deg
    * - OTA 2 DC gain, folded and telescopic (ota_ac.gain_*_core34_db)
      - 64 dB
      - extracted
-     - 68.5 / 70.7 dB
-     - 69.8 / 72.6 dB
-     - 65.3 / 66.3 dB
+     - 69.6 / 71.8 dB
+     - 70.7 / 73.7 dB
+     - 66.4 / 67.4 dB
    * - OTA 2 phase margin, folded and telescopic (ota_ac.pm_*_core34_deg)
      - 60 deg
      - extracted
      - 85.8 / 88.4 deg
-     - 89.7 / 93.0 deg
+     - 89.7 / 92.9 deg
      - 85.6 / 88.0 deg
    * - SNDR, 1.838 MHz at -0.5 dBFS (model.sndr_db)
      - 46 dB, 48 dB stretch
      - model
-     - 49.34 dB
+     - 49.35 dB
      - 49.38 dB
-     - 49.17 dB
+     - 49.16 dB
    * - SFDR (model.sfdr_db)
      - 58 dB stretch
      - model
-     - 67.8 dB
+     - 68.1 dB
      - 67.4 dB
-     - 65.1 dB
+     - 65.4 dB
    * - ENOB (model.enob_bits)
      -
      - model
-     - 7.90
      - 7.91
-     - 7.88
+     - 7.91
+     - 7.87
    * - DNL, sine histogram (model.dnl_lsb)
      -
      - model
      - 0.08 LSB
      - 0.12 LSB
-     - 0.15 LSB
+     - 0.14 LSB
    * - INL, sine histogram (model.inl_lsb)
      -
      - model
-     - 0.15 LSB
-     - 0.12 LSB
-     - 0.25 LSB
+     - 0.14 LSB
+     - 0.11 LSB
+     - 0.24 LSB
    * - Input-referred noise, estimate (model.noise_estimate_uv)
      -
      - .noise estimate, extracted
-     - 218 uV
-     - 186 uV
-     - 265 uV
+     - 220 uV
+     - 188 uV
+     - 267 uV
+
+The stage 1 residue error and both drift rows cover every in-range sample
+of the residue bench: a nine-level staircase, full-scale residues of
+alternate sign, and in-range samples after over-range samples of +-0.6 V.
+The drift is read from 6 ns after the start of each hold to its end. The
+settling row covers the staircase. After a full-scale step of opposite
+sign stage 1 settles to 0.25 mV in 39.9 ns at tt, 41.4 ns at ss_cold and
+43.7 ns at ff_hot (residue.stage1_settle_all_ns), beyond the 40 ns line
+of the settling budget but within the 47.6 ns hold; the residue row holds
+the error left at the end of those holds.
 
 The comparator rows are untrimmed thresholds of the extracted cells, mean
 plus and minus three sigma over 30 fixed-seed mismatch samples, against
@@ -395,7 +405,7 @@ corner. It does not hold the held error left after its fit
 
 .. figure:: spectrum.png
 
-   Output spectrum of the model at ff_hot (model bench, ff_hot, CI run of commit 258e902,
+   Output spectrum of the model at ff_hot (model bench, ff_hot, CI run of commit a33781d,
    model.sndr_db and model.sfdr_db).
 
 DNL and INL below come from a code histogram of a 2053-cycle sine of
@@ -404,7 +414,7 @@ Their noise is mostly the histogram's own count statistics.
 
 .. figure:: linearity.png
 
-   DNL and INL of the model at ff_hot (model bench, ff_hot, CI run of commit 258e902,
+   DNL and INL of the model at ff_hot (model bench, ff_hot, CI run of commit a33781d,
    model.dnl_lsb and model.inl_lsb).
 
 The model and the transistors convert the same 64-sample ramp in the
@@ -424,16 +434,16 @@ runs of their own.
 .. figure:: loop_gain.png
 
    Differential loop gain of OTA 1 on the extracted core12 in both
-   configurations at tt (ota_ac bench, tt, CI run of commit 258e902).
+   configurations at tt (ota_ac bench, tt, CI run of commit a33781d).
 
-The loop gain is flat at the OTA's gain times the feedback factor (62 dB
-folded at tt) up to its dominant pole near 30 kHz and crosses unity near
+The loop gain is flat at the OTA's gain times the feedback factor (63 dB
+folded at tt) up to its dominant pole near 20 kHz and crosses unity near
 37 MHz. As an independent check of the margins, each hold of the same
 deck's transient takes a 20 mV differential step at the loop break. A
 two-pole loop with 60 degrees of margin overshoots by 8.7%, and one whose
 overshoot stays under 0.01% has at least 75 degrees. The table below gives
 the AC margin and the step's overshoot of each loop at every corner
-(ota_ac bench, CI run of commit 258e902).
+(ota_ac bench, CI run of commit a33781d).
 
 .. list-table::
    :header-rows: 1
@@ -444,8 +454,8 @@ the AC margin and the step's overshoot of each loop at every corner
      - ff_hot
    * - OTA 1, folded (pm_folded_deg, step_overshoot_folded_pct)
      - 84.0 deg, 0%
-     - 87.6 deg, 0%
-     - 83.6 deg, 0%
+     - 87.7 deg, 0%
+     - 83.7 deg, 0%
    * - OTA 1, telescopic
      - 87.7 deg, 0%
      - 92.0 deg, 0%
@@ -456,11 +466,11 @@ the AC margin and the step's overshoot of each loop at every corner
      - 85.6 deg, 0%
    * - OTA 2, telescopic
      - 88.4 deg, 0%
-     - 93.0 deg, 0%
+     - 92.9 deg, 0%
      - 88.0 deg, 0%
 
 The closed-loop gain of stage 1 that the model fits in transient is
-1.9990 at tt, 1.9983 at ss_cold and 1.9947 at ff_hot
+1.9991 at tt, 1.9983 at ss_cold and 1.9947 at ff_hot
 (model.stage1_gain).
 
 7. Stage 1 residue
@@ -497,7 +507,7 @@ inside one guard ring, with the latch mirrored about the same axis.
 Each cell has no DRC error in the kit's KLayout deck nor in Magic's full
 rules, matches its schematic in LVS and carries one row on itself alone.
 The table below gives them (signoff run of signoff/lulpipe_core.toml,
-CI run of commit 1922e96, extracted, no mismatch).
+CI run of commit a33781d, extracted, no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -512,7 +522,7 @@ CI run of commit 1922e96, extracted, no mismatch).
      - ff_hot
    * - core12
      - 28 606 um2
-     - 1723 fF
+     - 1708 fF
      - Stage 1 Cs/Cf - 1 (cap_ratio)
      - 0.1% max
      - 0.012%
@@ -520,7 +530,7 @@ CI run of commit 1922e96, extracted, no mismatch).
      - 0.014%
    * - core34
      - 24 089 um2
-     - 1342 fF
+     - 1334 fF
      - Stage 3 Cs/Cf - 1 (cap_ratio34)
      - 0.1% max
      - 0.027%
@@ -576,7 +586,7 @@ the charge that the whole array samples, and OTA 1 in the folded hold with
 its hold network, integrated from 1 kHz to 3 GHz and referred to the input
 by the stage gain. The model adds their root sum of squares at the input as
 seeded Gaussian noise. The later stages are left out. The table below gives
-the estimate (model bench, CI run of commit 258e902).
+the estimate (model bench, CI run of commit a33781d).
 
 .. list-table::
    :header-rows: 1
@@ -590,13 +600,13 @@ the estimate (model bench, CI run of commit 258e902).
      - 104 uV
      - 159 uV
    * - OTA 1 in the folded hold (noise_ota_uv)
-     - 176 uV
-     - 153 uV
-     - 210 uV
+     - 180 uV
+     - 157 uV
+     - 214 uV
    * - Root sum of squares (noise_estimate_uv)
-     - 217 uV
-     - 185 uV
-     - 264 uV
+     - 220 uV
+     - 188 uV
+     - 267 uV
    * - kT/C of 424 fF a side, for comparison (noise_kt_c_check_uv)
      - 140 uV
      - 123 uV
@@ -690,11 +700,11 @@ VSS to VREFN, 65 taps 9.62 mV apart between 67 mV and 0.68 V, and two
 64:1 NMOS trees select them (cells/offset_trim.spice). The step referred
 to the input is 4 v_t Ctrim / (Cs + Cf), so it follows VREFN and two
 ratios only. At OFFSET 0 both levels sit on tap 32 and no charge moves.
-The plates add 10.2 fF to each summing node, which took stage 1 settling
-at ff_hot from 38.6 to 39.0 ns.
+The plates add 10.2 fF to each summing node, about 0.4 ns of stage 1
+settling at ff_hot.
 
 The table below gives the trim with CALSEL high and 0.3 V on the input, on
-the extracted core12 (offset_trim bench, CI run of commit 1922e96). The
+the extracted core12 (offset_trim bench, CI run of commit a33781d). The
 bench steps OFFSET through -32, -31, -1, 0, 1, 15, 16 and 31, one code a
 period. A run through all 64 codes at tt, on the schematic core12 with a
 first ladder of 76 units, found every step between 0.8587 and 0.8592 mV.
@@ -716,7 +726,7 @@ first ladder of 76 units, found every step between 0.8587 and 0.8592 mV.
      -
      - 0.853 mV
      - 0.884 mV
-     - 0.813 mV
+     - 0.814 mV
    * - OFFSET 31 less OFFSET 0 (offset_trim.trim_range_pos_mv)
      - 23.44 mV (6 LSB) min
      - 26.4 mV
@@ -902,8 +912,10 @@ The following changed, and why.
 - The common-mode feedback is sized against the drift that the original's
   conclusion blames for its lost linearity. Its output gates were widened
   until the refresh capacitors no longer slowed the differential settling,
-  and the output common mode drifts by at most 17.5 mV over a hold with
-  the signal path drawn.
+  and its load units are short, so the output common mode recovers from
+  the charge taken at the start of each hold within a few nanoseconds and
+  drifts by at most 16.4 mV over a hold with the signal path drawn,
+  full-scale swings of opposite sign and over-range samples included.
 - The comparator keeps the Lewis-Gray latch with its threshold set by the
   W2/W1 ratio of its four linear-region inputs, and forms the flash as well.
 - The correction logic is synthesised with the stock flow rather than drawn.

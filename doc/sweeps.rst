@@ -9,7 +9,8 @@ one that CI uses. Each record below names the command, the commit and the
 date of its run, and lists every miss. The crossings record and the two
 older mismatch records predate the 20% rise of the OTA currents
 (doc/notes.rst, stage 1 settling at 125 C) and the stage logic split; of
-the crossings only the residue bench has been run again since (1.1).
+the crossings only the residue bench has been run again since (1.1 and
+1.2).
 
 1. Corner crossings
 ===================
@@ -183,6 +184,64 @@ now holds at every crossing; the settling row at ss_hot holds with only
      - 10.0 / 10.3
      - 9.3 / 6.8
      - 8.6 / 9.1
+
+1.2 Residue at the crossings with full-scale and over-range swings
+------------------------------------------------------------------
+
+The residue bench with full-scale alternation and over-range samples
+(README, Results), whose drift windows take their values at both ends,
+ran at the four crossings on 2026-12-23 as ``signoff sim
+sweeps/crossings.toml residue --corner C --samples 0`` for each crossing
+C: on commit a33781d, with the 4.8/0.5 OTA loads, and on the design before
+it (commit 705c5c2 with this bench). The figures of the new design are
+given first. The drift rows now hold at every crossing, where the old
+design missed the folded row at three. The settling row, which reads the
+staircase, misses at ss_hot, ff_hot_low and ff_rc_high with both designs;
+the old design read 42.7, 40.0 and 41.1 ns there, so the loads do not
+cause it, and it has not been traced since record 1.1. The settling of
+every in-range sample (residue.stage1_settle_all_ns, no row) misses the
+40 ns line at the same three crossings, as it does at ff_hot and ss_cold
+in CI (signoff/pending).
+The other benches of the table in 1 were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row limit)
+     - ss_hot
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - Stage 1 residue error (0.25 % FS max)
+     - 0.143
+     - 0.152
+     - 0.067
+     - 0.117
+   * - Stage 1 settling to 0.25 mV, staircase (40 ns max)
+     - 42.7, missed
+     - 40.1, missed
+     - 31.8
+     - 41.1, missed
+   * - Stage 1 settling to 0.25 mV, every in-range sample (no row)
+     - 47.0
+     - 44.7
+     - 37.4
+     - 45.7
+   * - CM drift, folded / telescopic (20 mV max)
+     - 9.7 / 5.6
+     - 7.2 / 5.4
+     - 16.4 / 6.9
+     - 9.3 / 4.6
+   * - CM drift of the old design, folded / telescopic
+     - 21.5 / 17.1
+     - 20.2 / 19.2
+     - 16.1 / 12.5
+     - 25.1 / 16.5
+   * - CM excursion over the whole hold, folded / telescopic (mV, no row)
+     - 108.9 / 124.8
+     - 108.3 / 125.7
+     - 112.6 / 137.0
+     - 108.5 / 118.1
 
 2. Converter under mismatch
 ===========================

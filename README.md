@@ -53,13 +53,13 @@ and estimated wire loads.
 The table below lists the drawn cells with the matching each one needs and
 its row on the block alone. Every cell has no DRC error in the kit's
 KLayout deck nor in Magic's full rules and matches its schematic in LVS
-(signoff run of signoff/lulpipe_core.toml in the CI run of commit 1922e96,
-2026-12-21). Wiring is the extraction's capacitance (CELL.wiring_fF).
+(signoff run of signoff/lulpipe_core.toml in the CI run of commit a33781d,
+2026-12-23). Wiring is the extraction's capacitance (CELL.wiring_fF).
 
 | Cell | Script | Matching | Area (um2) | Wiring (fF) | Row on the block alone | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| core12 | core12.tcl | stage 1 and 2 arrays in common centroid in a ring of 32 dummies, ABBA pairs, interleaved sink and load units, trim plates mirrored at the ends of the summing tracks | 28 606 | 1723 | cap_ratio.stage1_ratio_error_pct, 0.1% max | 0.012 | 0.011 | 0.014 |
-| core34 | core34.tcl | as core12, 16 active units in a ring of dummies | 24 089 | 1342 | cap_ratio34.stage3_ratio_error_pct, 0.1% max | 0.027 | 0.024 | 0.032 |
+| core12 | core12.tcl | stage 1 and 2 arrays in common centroid in a ring of 32 dummies, ABBA pairs, interleaved sink and load units, trim plates mirrored at the ends of the summing tracks | 28 606 | 1708 | cap_ratio.stage1_ratio_error_pct, 0.1% max | 0.012 | 0.011 | 0.014 |
+| core34 | core34.tcl | as core12, 16 active units in a ring of dummies | 24 089 | 1334 | cap_ratio34.stage3_ratio_error_pct, 0.1% max | 0.027 | 0.024 | 0.032 |
 | mdac_switches | mdac_switches.tcl | sides mirrored, Cs and Cf switches alike; stage 1 takes two slices | 2 962 | 212 | charge_injection.stage1_input_mv, 0.4 mV max | 0.082 | 0.066 | 0.101 |
 | bootstrap | bootstrap.tcl | boost capacitor's bottom plate on the driven node | 740 | 61 | bootstrap.vgs_end_v at 1.25 V, 1.37 V min | 1.473 | 1.424 | 1.509 |
 | | | | | | bootstrap.ron_ohm, 2100 ohm max | 761 | 869 | 737 |
@@ -150,7 +150,7 @@ where F is the number of flash bits set. The centre of code n lies at
 
 The figures below come from one run of `.ci/run` in a fresh clone held to
 two cores (signoff run of signoff/lulpipe.toml and
-signoff/lulpipe_core.toml, commit 1922e96, 2026-12-21), which ended with
+signoff/lulpipe_core.toml, commit a33781d, 2026-12-23), which ended with
 SIGNOFF PASS on both configurations. Every locked row is met at OFFSET 0
 with CALSEL low. The
 corners are tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C) and ff_hot (ff,
@@ -169,37 +169,37 @@ parameterised from block runs at the same corner.
 | converter.order_error_codes, 12 scrambled codes | 0 at tt, 1 elsewhere | extracted | 0 | 0 | 0 |
 | converter.overrange_error_codes, +-0.6 V to 255 and 0 | 0 | extracted | 0 | 0 | 0 |
 | converter.recovery_error_codes, code after each over-range | 0 at tt, 1 elsewhere | extracted | 0 | 0 | 0 |
-| converter.power_mw | 3.5 mW at tt | extracted | 1.388 | 1.275 | 1.563 |
+| converter.power_mw | 3.5 mW at tt | extracted | 1.387 | 1.275 | 1.563 |
 | converter.model_error_codes, model against transistors on the ramp | 1 code | model and extracted | 0 | 0 | 0 |
-| startup.settle_cycles, all three OTAs | 20 cycles | extracted | 8 | 8 | 10 |
-| residue.stage1_error_pct | 0.25% FS | extracted | 0.086 | 0.059 | 0.120 |
-| residue.stage1_settle_ns, to 0.25 mV | 40 ns (project) | extracted | 33.9 | 35.1 | 39.0 |
-| residue.cm_drift_folded_mv | 20 mV | extracted | 12.6 | 13.8 | 16.0 |
-| residue.cm_drift_telescopic_mv | 20 mV | extracted | 10.7 | 8.9 | 17.5 |
-| model.tracking_error_rms_mv, 1.84 MHz sine, 16 samples | 1.57 mV (project) | extracted | 0.38 | 0.28 | 0.69 |
-| ota_ac.gain_folded_db | 64 dB min | extracted | 69.5 | 70.7 | 66.6 |
-| ota_ac.gain_telescopic_db | 64 dB min | extracted | 71.0 | 73.1 | 66.6 |
-| ota_ac.pm_folded_deg | 60 deg min | extracted | 84.0 | 87.6 | 83.6 |
+| startup.settle_cycles, all three OTAs | 20 cycles | extracted | 6 | 7 | 7 |
+| residue.stage1_error_pct | 0.25% FS | extracted | 0.081 | 0.055 | 0.123 |
+| residue.stage1_settle_ns, to 0.25 mV | 40 ns (project) | extracted | 34.0 | 35.4 | 39.2 |
+| residue.cm_drift_folded_mv | 20 mV | extracted | 5.9 | 16.4 | 10.3 |
+| residue.cm_drift_telescopic_mv | 20 mV | extracted | 2.8 | 7.7 | 5.0 |
+| model.tracking_error_rms_mv, 1.84 MHz sine, 16 samples | 1.57 mV (project) | extracted | 0.36 | 0.26 | 0.64 |
+| ota_ac.gain_folded_db | 64 dB min | extracted | 70.5 | 71.5 | 67.6 |
+| ota_ac.gain_telescopic_db | 64 dB min | extracted | 72.0 | 74.0 | 67.5 |
+| ota_ac.pm_folded_deg | 60 deg min | extracted | 84.0 | 87.7 | 83.7 |
 | ota_ac.pm_telescopic_deg | 60 deg min | extracted | 87.7 | 92.0 | 87.2 |
-| ota_ac.cm_pm_folded_deg | 45 deg min | extracted | 79.8 | 77.6 | 80.8 |
-| ota_ac.cm_pm_telescopic_deg | 45 deg min | extracted | 84.9 | 82.6 | 85.5 |
-| ota_ac.gain_folded_core34_db | 64 dB min (project) | extracted | 68.5 | 69.8 | 65.3 |
-| ota_ac.gain_telescopic_core34_db | 64 dB min (project) | extracted | 70.7 | 72.6 | 66.3 |
+| ota_ac.cm_pm_folded_deg | 45 deg min | extracted | 75.2 | 75.4 | 76.0 |
+| ota_ac.cm_pm_telescopic_deg | 45 deg min | extracted | 78.5 | 78.7 | 78.9 |
+| ota_ac.gain_folded_core34_db | 64 dB min (project) | extracted | 69.6 | 70.7 | 66.4 |
+| ota_ac.gain_telescopic_core34_db | 64 dB min (project) | extracted | 71.8 | 73.7 | 67.4 |
 | ota_ac.pm_folded_core34_deg | 60 deg min (project) | extracted | 85.8 | 89.7 | 85.6 |
-| ota_ac.pm_telescopic_core34_deg | 60 deg min (project) | extracted | 88.4 | 93.0 | 88.0 |
-| ota_ac.cm_pm_folded_core34_deg | 45 deg min (project) | extracted | 80.9 | 78.5 | 81.5 |
-| ota_ac.cm_pm_telescopic_core34_deg | 45 deg min (project) | extracted | 85.5 | 82.9 | 85.8 |
-| model.sndr_db, 1.838 MHz at -0.5 dBFS, 4096 points | 46 dB min (48 dB stretch) | model | 49.34 | 49.38 | 49.17 |
-| model.sfdr_db | 58 dB stretch | model | 67.8 | 67.4 | 65.1 |
-| model.enob_bits | | model | 7.90 | 7.91 | 7.88 |
-| model.dnl_lsb, sine histogram | | model | 0.08 | 0.12 | 0.15 |
-| model.inl_lsb, sine histogram | | model | 0.15 | 0.12 | 0.25 |
-| model.stage2_offset_mv, at stage 2's output | | extracted | 0.05 | 0.05 | 0.03 |
-| model.model_offset_codes, static transfer | | model | 0.028 | 0.031 | 0.036 |
-| model.model_gain_error_pct, static transfer | | model | -0.060 | -0.056 | -0.121 |
-| model.noise_estimate_uv, input-referred (.noise estimate) | | extracted | 218 | 186 | 265 |
+| ota_ac.pm_telescopic_core34_deg | 60 deg min (project) | extracted | 88.4 | 92.9 | 88.0 |
+| ota_ac.cm_pm_folded_core34_deg | 45 deg min (project) | extracted | 77.7 | 77.0 | 78.2 |
+| ota_ac.cm_pm_telescopic_core34_deg | 45 deg min (project) | extracted | 81.5 | 80.3 | 81.6 |
+| model.sndr_db, 1.838 MHz at -0.5 dBFS, 4096 points | 46 dB min (48 dB stretch) | model | 49.35 | 49.38 | 49.16 |
+| model.sfdr_db | 58 dB stretch | model | 68.1 | 67.4 | 65.4 |
+| model.enob_bits | | model | 7.91 | 7.91 | 7.87 |
+| model.dnl_lsb, sine histogram | | model | 0.08 | 0.12 | 0.14 |
+| model.inl_lsb, sine histogram | | model | 0.14 | 0.11 | 0.24 |
+| model.stage2_offset_mv, at stage 2's output | | extracted | 0.05 | 0.05 | 0.04 |
+| model.model_offset_codes, static transfer | | model | 0.028 | 0.032 | 0.036 |
+| model.model_gain_error_pct, static transfer | | model | -0.054 | -0.051 | -0.114 |
+| model.noise_estimate_uv, input-referred (.noise estimate) | | extracted | 220 | 188 | 267 |
 | offset_trim.trim_step_mv, largest step, CALSEL high | 0.977 mV (project) | extracted | 0.854 | 0.900 | 0.814 |
-| offset_trim.trim_step_min_mv | | extracted | 0.853 | 0.884 | 0.813 |
+| offset_trim.trim_step_min_mv | | extracted | 0.853 | 0.884 | 0.814 |
 | offset_trim.trim_range_pos_mv, OFFSET 31 less 0 | 23.44 mV min (project) | extracted | 26.4 | 27.6 | 25.2 |
 | offset_trim.trim_range_neg_mv, OFFSET 0 less -32 | 23.44 mV min (project) | extracted | 27.3 | 28.5 | 26.0 |
 | offset_trim.cal_offset_mv, offset with CALSEL high, OFFSET 0 | | extracted | 0.09 | 0.07 | 0.11 |
@@ -348,6 +348,18 @@ configurations after 4579 s (76.3 minutes) of wall time and 144.5 minutes
 of CPU time (142.8 user, 1.7 system): signoff/lulpipe.toml took 3618 s
 for its rows and 946 s for its five faults.
 
+The CI run of commit a33781d (the 4.8/0.5 OTA loads and the residue
+bench's full-scale and over-range cases), in a fresh clone with an empty
+HOME, held to two cores by `taskset -c 0,1`, ended with SIGNOFF PASS on
+both configurations after 5262 s (87.7 minutes) of wall time and 169.9
+minutes of CPU time (168.2 user, 1.8 system): signoff/lulpipe.toml took
+4208 s for its rows and 1043 s for its five faults. In its first 16
+minutes residue runs at the crossings and of the earlier design used the
+other six cores. It took 11.4 minutes and 25 CPU minutes more than the
+run of 9b8a58e, of which the longer residue bench accounts for about 2.3
+CPU minutes; CPU time on this machine varies by more than half from run
+to run. It ended 2.3 minutes inside the 90-minute aim for two cores.
+
 Earlier readings, for comparison: commit 258e902 took 28.9 minutes and
 110 CPU minutes held to six cores, commit b9f67d5 41.7 minutes and 172
 CPU minutes and commit 9c01abf 25.5 minutes and 101 CPU minutes on all
@@ -377,6 +389,11 @@ and beside other runs (working tree of commit 1922e96): offset_trim
 147 s, the calibration bench 577 s a mismatch sample, and the model bench
 263 s, against 331 s while its stages 3 and 4 deck still held a trim cell
 with nothing on its plates.
+
+The residue bench's full-scale and over-range cases take its transient
+from 1.82 us (9 samples read) to 3.52 us (26 samples), and its run at tt
+from 98 s to 143 s (commit a33781d, one core of its own), about 2.3 more
+CPU minutes over the three corners of CI.
 
 The first valid code after calibration is checked by one more
 calibration, with the input held at the centre of code 40, in each of the
