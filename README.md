@@ -245,7 +245,8 @@ common mode from 6 ns after the start of each hold to its end, the
 window's values at both ends included. The first nanoseconds hold the
 charge, about 100 mV of common mode, that the output bootstraps and the
 MDAC switches take from the outputs, which the common-mode loop removes
-with about 1.5 ns at ff_hot. The excursion from VCM over the whole hold,
+with about 1.5 ns at ff_hot (read from the residue bench's waveform of
+the extracted core, working tree of commit a33781d). The excursion from VCM over the whole hold,
 that kick included, is printed by the residue bench as
 residue.cm_excursion_folded_mv and residue.cm_excursion_telescopic_mv
 (106 to 143 mV) and has no row. The worst folded drift, 16.4 mV at
